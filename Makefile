@@ -1,6 +1,9 @@
 CONFIG := signoff/concorr.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := bias we_buffer commutator tia_amp gain_ladder
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit signoff multiplier-offset
+.PHONY: demo test unit layout signoff multiplier-offset
 
 demo:
 	signoff sim $(CONFIG) function --corner typical
@@ -8,8 +11,17 @@ demo:
 unit:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+# each script draws its block from the kit's generators and writes build/layout/BLOCK.gds
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
+	test -s $@
+
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: unit signoff
 
