@@ -1,17 +1,17 @@
-import sys
-
 import numpy as np
 
 from measure.data import read_columns, run_folder
-from measure.signal import endpoint_line, period_mean
+from measure.signal import REFERENCE_PERIOD, endpoint_line, period_mean
 
 CURRENTS = {"5u": 5e-6, "20u": 20e-6, "30u": 30e-6}
 
 
 def capture(path):
-    """Period means of one function run: VOUT, supply, and VDD power less the sensor's share."""
-    columns = read_columns(path, 6)
-    time, vout, vdd, supply, sensor, vmid = columns.T
+    """Period means of one function run: VOUT, supply, and VDD power less the sensor's share;
+    and over the last period the output ripple and the TIA's largest swing from mid-rail."""
+    columns = read_columns(path, 8)
+    time, vout, vdd, supply, sensor, vmid, tia_out, vmid_pin = columns.T
+    last = time >= time[-1] - REFERENCE_PERIOD
     supply_current = -period_mean(time, supply)
     # the sensor current comes from VDD through the TIA in phase A and from VMID in phase B
     sensor_from_vdd = period_mean(time, sensor) + period_mean(time, vmid)
@@ -19,6 +19,8 @@ def capture(path):
     return {
         "vout": period_mean(time, vout),
         "power": mean_vdd * (supply_current - sensor_from_vdd),
+        "ripple": np.ptp(vout[last]),
+        "swing": np.max(np.abs(tia_out[last] - vmid_pin[last])),
     }
 
 
@@ -33,6 +35,8 @@ def figures(captures):
         "vout_20u_v": captures["20u"]["vout"],
         "vout_30u_v": captures["30u"]["vout"],
         "active_mw": captures["20u"]["power"] * 1e3,
+        "tia_swing_v": captures["30u"]["swing"],
+        "ripple_mv": captures["30u"]["ripple"] * 1e3,
     }
 
 

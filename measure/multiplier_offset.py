@@ -8,7 +8,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from trim.simulate import SPICEINIT
+from measure.channel import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = range(1, 41)

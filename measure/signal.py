@@ -51,6 +51,18 @@ def least_squares_deviation(inputs, outputs):
     return np.max(np.abs(outputs - (slope * inputs + intercept))) / abs(span)
 
 
+def settling_residual(time, value, tau, lag, period=REFERENCE_PERIOD):
+    """Signed distance from the last period mean to the final value of an exponential approach with
+    time constant tau, from the period mean that ends lag earlier: in lag the distance shrinks by q."""
+    if not 0 < lag < tau * 20:
+        raise ValueError(f"lag {lag:g} s does not suit tau {tau:g} s")
+    time = np.asarray(time, dtype=float)
+    last = period_mean(time, value, period=period)
+    earlier = period_mean(time, value, end=time[-1] - lag, period=period)
+    q = np.exp(-lag / tau)
+    return (last - earlier) * q / (1 - q)
+
+
 def settling_time(time, value, final, tolerance, start=0.0):
     """First time after start from which value stays within tolerance (a share) of final."""
     time = np.asarray(time, dtype=float)

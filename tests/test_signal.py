@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.signal import (endpoint_line, least_squares_deviation, period_mean,
-                            running_period_mean, settling_time)
+                            running_period_mean, settling_residual, settling_time)
 
 PERIOD = 10e-6
 
@@ -73,3 +73,32 @@ def test_running_period_mean_follows_a_step():
     ends, means = running_period_mean(time, value)
     assert ends[0] == pytest.approx(PERIOD)
     assert np.allclose(means, 1.25, atol=1e-3)
+
+
+def approach(start, final, tau, length=200e-6, ripple=0.05):
+    """An exponential approach with a ripple of one reference period on top."""
+    time = np.linspace(0, length, 40001)
+    return time, final + (start - final) * np.exp(-time / tau) + ripple * np.sin(2 * np.pi * time / PERIOD)
+
+
+@pytest.mark.parametrize("start, final", [(1.2, 1.3), (1.4, 1.3), (0.25, 0.3)])
+def test_settling_residual_of_an_exponential_approach(start, final):
+    tau = 60e-6
+    time, value = approach(start, final, tau)
+    expected = final - period_mean(time, value)
+    residual = settling_residual(time, value, tau, 40e-6)
+    assert residual == pytest.approx(expected, rel=0.02)
+    assert abs(residual) > 1e-3
+
+
+def test_settling_residual_of_a_settled_output_is_zero():
+    time, value = approach(1.3, 1.3, 60e-6)
+    assert abs(settling_residual(time, value, 60e-6, 40e-6)) < 1e-6
+
+
+def test_settling_residual_with_an_unsuitable_lag_fails():
+    time, value = approach(1.2, 1.3, 60e-6)
+    with pytest.raises(ValueError):
+        settling_residual(time, value, 60e-6, 0.0)
+    with pytest.raises(ValueError):
+        settling_residual(time, value, 60e-6, 250e-6)

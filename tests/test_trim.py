@@ -1,9 +1,10 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from trim import codes
-from trim.simulate import read_capture
+from measure.channel import read_capture
 
 CASES = Path(__file__).parent / "cases"
 
@@ -80,3 +81,14 @@ def test_garbled_or_missing_capture_fails():
         read_capture(CASES / "capture_one_column.txt")
     with pytest.raises(FileNotFoundError):
         read_capture(CASES / "no_such_capture.txt")
+
+
+def test_hold_takes_the_start_error_down_to_the_tolerance(monkeypatch):
+    from measure.channel import SETTLING_TOLERANCE
+    from trim import transfer
+    monkeypatch.setenv("SIGNOFF_RES", "typical")
+    error = SETTLING_TOLERANCE * np.exp(4)
+    assert transfer.hold_for(0.1, (0.0, error)) == pytest.approx(4 * 60e-6)
+    monkeypatch.setenv("SIGNOFF_RES", "high")
+    assert transfer.hold_for(0.1, (0.0, error)) == pytest.approx(4 * 76e-6)
+    assert transfer.hold_for(0.1, (0.0, SETTLING_TOLERANCE)) == transfer.SHORTEST_HOLD

@@ -1,14 +1,16 @@
 import sys
 
+from measure.channel import Channel, Point
 from measure.data import read_columns
 from measure.signal import running_period_mean, settling_time
 from trim.codes import HIGH_CURRENT, TARGET_GAIN, TARGET_INTERCEPT
-from trim.simulate import Channel, Point, corner
-from trim.transfer import trim_channel
+from trim.transfer import corner, trim_channel
 
 ENABLE_TIME = 20e-6
-RECORD = 1.5e-3
 TOLERANCE = 0.005
+
+# the record runs 0.2 ms past the 1 ms row, so a wake-up near the limit still has a settled final value
+RECORD = 1.2e-3
 
 # a clipped or wrong final level must fail, because a flat clipped output settles early
 FINAL_WINDOW = 0.05
@@ -17,7 +19,7 @@ EXPECTED_FINAL = TARGET_INTERCEPT + TARGET_GAIN * HIGH_CURRENT
 
 def main():
     channel = Channel(cdl=40e-9)
-    trim = trim_channel(channel)
+    trim, _ = trim_channel(channel)
     supply, temperature = corner()
 
     # EN is low through the operating point, so the floated cell relaxes to zero

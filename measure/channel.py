@@ -5,17 +5,23 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure.data import read_columns, run_folder
-from measure.signal import period_mean
+from measure.signal import period_mean, settling_residual
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
-TRIM_SUPPLY = 1.8
-TRIM_TEMPERATURE = 27.0
+
+# KLU and reltol 2e-3 take a 300 us transient from 37 to 21 s and move its period mean by 0.11 mV.
+# Transients only: KLU breaks .noise.
+TRANSIENT_OPTIONS = ".options klu reltol=2e-3"
+
+# each capture is judged by how far its last period mean can still be from the final value
+SETTLING_TOLERANCE = 0.5e-3
+SETTLING_LAG = 40e-6
 
 
 @dataclass
 class Point:
-    """One transient of the channel: a sensor current held with fixed codes."""
+    """One transient of the channel: a sensor current held with fixed codes from a start on VOUT."""
     name: str
     current: float
     gain_code: int
@@ -24,20 +30,21 @@ class Point:
     start: float
 
 
-def read_capture(path):
-    """Period-mean VOUT of the last reference period of a capture (time, VOUT)."""
+@dataclass
+class Capture:
+    current: float
+    mean: float
+    residual: float
+
+
+def read_capture(path, tau=None):
+    """Period-mean VOUT of the last reference period of a capture (time, VOUT), and with tau the
+    distance that an exponential approach still has to go from it."""
     columns = read_columns(path, 2)
-    return period_mean(columns[:, 0], columns[:, 1])
-
-
-def hold_time():
-    """Five integrator time constants of the corner (60 us, 76 us with high sheet resistance)."""
-    tau = 76e-6 if os.environ.get("SIGNOFF_RES") == "high" else 60e-6
-    return 5 * tau
-
-
-def corner():
-    return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    mean = period_mean(columns[:, 0], columns[:, 1])
+    if tau is None:
+        return mean
+    return mean, settling_residual(columns[:, 0], columns[:, 1], tau, SETTLING_LAG)
 
 
 def is_mismatch_sample(header):
@@ -71,6 +78,7 @@ class Channel:
             f".param gain_code={first.gain_code} offs_code={first.offset_code} start={first.start:g}",
             enable,
             f".include {ROOT}/benches/pins.spice",
+            TRANSIENT_OPTIONS,
             *extra,
             ".control",
             "set wr_singlescale",
@@ -82,7 +90,7 @@ class Channel:
                 f"alterparam offs_code={point.offset_code}",
                 f"alterparam start={point.start:g}",
                 "reset",
-                f"tran 100n {point.hold:g}",
+                f"tran 100n {point.hold:.4g}",
                 f"wrdata {point.name}.txt v(VOUT)",
             ]
         lines += [".endc", ".end", ""]
@@ -111,6 +119,6 @@ class Channel:
             raise RuntimeError(f"{log}: an analysis ran at {wrong[0]:g} C, not {temperature:g} C")
         return [self.folder / f"{point.name}.txt" for point in points]
 
-    def means(self, points, supply, temperature, **options):
+    def captures(self, points, supply, temperature, tau, **options):
         paths = self.run(points, supply, temperature, **options)
-        return [(point.current, read_capture(path)) for point, path in zip(points, paths)]
+        return [Capture(point.current, *read_capture(path, tau)) for point, path in zip(points, paths)]
