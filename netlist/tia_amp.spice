@@ -23,7 +23,9 @@ xncascode_mirror_p ota_mirror cascode_n ota_foot_p VSS sky130_fd_pr__nfet_01v8 w
 xncascode_mirror_m ota_out cascode_n ota_foot_m VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnmirror_p ota_foot_p ota_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnmirror_m ota_foot_m ota_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcota ota_out VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ sets the tia loop crossing
+* two units, because the kit's mim generator stops at 30 um a side
+xcota0 ota_out VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ sets the tia loop crossing
+xcota1 ota_out VSS sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * unity-gain buffer, folded-cascode first stage because a pfet diode load
 * would sit near 0.6 v at slow_cold, below the pair's sources at 1.3 v input
@@ -40,7 +42,7 @@ xnbuffer_mirror_fb buffer_foot_fb buffer_mirror VSS VSS sky130_fd_pr__nfet_01v8 
 xnbuffer_mirror_in buffer_foot_in buffer_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output stage, sources up to 30 ua into the string
-xpoutput OUT buffer_gate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for vsd 0.36 v at slow_cold
+xpoutput OUT buffer_gate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 um for vsd 0.36 v at slow_cold, drawn as four fingers
 xnsink OUT BIAS_TIA_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 ua
 xcmiller buffer_gate buffer_miller sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrzero buffer_miller OUT VSS sky130_fd_pr__res_high_po w=0.69 l=8.0 $ nulling resistor
@@ -54,24 +56,4 @@ xpoff_reference BIAS_TIA_P ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 a
 xpoff_cascode cascode_p ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpoff_output buffer_gate ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-cwire_cascode_n cascode_n VSS 10f
-cwire_cascode_n_foot cascode_n_foot VSS 2f
-cwire_cascode_p cascode_p VSS 10f
-cwire_cascode_p_foot cascode_p_foot VSS 2f
-cwire_ota_tail ota_tail VSS 5f
-cwire_ota_fold_p ota_fold_p VSS 5f
-cwire_ota_fold_m ota_fold_m VSS 5f
-cwire_ota_mirror ota_mirror VSS 5f
-cwire_ota_foot_p ota_foot_p VSS 2f
-cwire_ota_foot_m ota_foot_m VSS 2f
-cwire_ota_out ota_out VSS 10f
-cwire_buffer_tail buffer_tail VSS 3f
-cwire_buffer_fold_fb buffer_fold_fb VSS 3f
-cwire_buffer_fold_in buffer_fold_in VSS 3f
-cwire_buffer_mirror buffer_mirror VSS 3f
-cwire_buffer_foot_fb buffer_foot_fb VSS 2f
-cwire_buffer_foot_in buffer_foot_in VSS 2f
-cwire_buffer_gate buffer_gate VSS 5f
-cwire_buffer_miller buffer_miller VSS 2f
 .ends tia_amp
