@@ -1,0 +1,273 @@
+snap internal
+set cell we_buffer
+
+# every device stands on y = 0 with its gate contact on top; nets run as metal2 tracks below the row
+proc u {x} {expr {int(round($x * 200.0))}}
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc device_cell {type w l} {
+    global geometry
+    set name [string map {. p} "${type}_w${w}_l${l}"]
+    if {[info exists geometry($name)]} {return $name}
+    load $name
+    set parameters [dict merge [sky130::${type}_defaults] [list w $w l $l nf 1 guard 0 topc 1 botc 0]]
+    sky130::${type}_draw $parameters
+    if {[string match *cap* $type]} {
+        set geometry($name) {}
+        return $name
+    }
+    box values -20000 -20000 20000 20000
+    select area [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]
+    set diffusion [select bbox]
+    box values -20000 [expr {[lindex $diffusion 3] + 1}] 20000 20000
+    select area metal1
+    set pad [select bbox]
+    select clear
+    set geometry($name) [concat $diffusion $pad]
+    return $name
+}
+
+# place a device with its source strip at x; returns the x of the next device's source strip
+proc device {instance type w l x} {
+    global geometry devices cell
+    set name [device_cell $type $w $l]
+    load $cell
+    lassign $geometry($name) dx1 dy1 dx2 dy2 px1 py1 px2 py2
+    set tx [expr {[u $x] - $dx1 - 29}]
+    set ty [expr {-$dy1}]
+    box values $tx $ty $tx $ty
+    getcell $name child 0 0
+    set drain [expr {$x + ($dx2 - $dx1 - 58) / 200.0}]
+    set riser [expr {$drain + 0.5}]
+    set devices($instance) [list $x $drain $riser \
+        [expr {($px1 + $tx) / 200.0}] [expr {($py1 + $ty) / 200.0}] [expr {($py2 + $ty) / 200.0}]]
+    return [expr {$riser + 0.55}]
+}
+
+# substrate or well tap column, 2 um tall
+proc tap {instance kind x} {
+    global devices
+    if {$kind eq "n"} {set diffusion nsd; set contact nsc} else {set diffusion psd; set contact psc}
+    rect $diffusion [expr {$x - 0.205}] 0 [expr {$x + 0.205}] 2
+    rect $contact [expr {$x - 0.085}] 0.12 [expr {$x + 0.085}] 1.88
+    rect li [expr {$x - 0.085}] 0.04 [expr {$x + 0.085}] 1.96
+    rect mcon [expr {$x - 0.085}] 0.2 [expr {$x + 0.085}] 1.8
+    rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] 1.86
+    set devices($instance) [list $x $x $x 0 0 0]
+    return [expr {$x + 1.0}]
+}
+
+proc track_y {net} {
+    global tracks
+    return [lindex $tracks($net) 0]
+}
+
+proc use {net x} {
+    global spans
+    if {![info exists spans($net)]} {set spans($net) [list $x $x]}
+    lassign $spans($net) low high
+    set spans($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.22}] [expr {$y - 0.18}] [expr {$x + 0.22}] [expr {$y + 0.18}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+}
+
+# source or drain strip down to its net's track
+proc terminal {instance side net} {
+    global devices
+    lassign $devices($instance) source drain
+    set x [expr {$side eq "s" ? $source : $drain}]
+    set y [track_y $net]
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] 0.1
+    via1 $x $y
+    use $net $x
+}
+
+# gate contact across to the riser beside the drain, then down to the track
+proc gate {instance net} {
+    global devices
+    lassign $devices($instance) source drain riser px1 py1 py2
+    set y [track_y $net]
+    rect m1 $px1 $py1 [expr {$riser + 0.115}] $py2
+    rect m1 [expr {$riser - 0.115}] $y [expr {$riser + 0.115}] $py2
+    via1 $riser $y
+    use $net $riser
+}
+
+proc wire {instance s g d} {
+    terminal $instance s $s
+    gate $instance $g
+    terminal $instance d $d
+}
+
+proc draw_tracks {} {
+    global tracks spans
+    foreach net [array names spans] {
+        lassign $spans($net) low high
+        lassign $tracks($net) y width
+        set half [expr {$width / 2.0}]
+        rect m2 [expr {$low - 0.4}] [expr {$y - $half}] [expr {$high + 0.4}] [expr {$y + $half}]
+    }
+}
+
+proc port_label {net} {
+    global spans
+    lassign $spans($net) low high
+    set y [track_y $net]
+    box values [u [expr {$low - 0.3}]] [u [expr {$y - 0.1}]] [u [expr {$low - 0.1}]] [u [expr {$y + 0.1}]]
+    label $net c metal2
+}
+
+# tracks, top down; supplies are wide
+set y -1.2
+foreach {net width} {
+    ENABLE 0.28 BIAS_WE_P 0.28 tail 0.28 VDD 1.2 WE_SENSE 0.28 VWE 0.28 sense_drain 0.28
+    ref_drain 0.28 turn 0.28 turn_diode_mid 0.28 source_mid 0.28 gate 0.28 diode_sense_mid 0.28
+    diode_ref_mid 0.28 turn_mid 0.28 sink_mid 0.28 ENABLE_B 0.28 D 0.6 WE 0.6 VSS 1.2
+} {
+    set y [expr {$y - $width / 2.0}]
+    set tracks($net) [list $y $width]
+    set y [expr {$y - $width / 2.0 - 0.3}]
+}
+
+load $cell
+
+# pmos row: bias mirror, input pair, output mirror, clamps
+set p sky130_fd_pr__pfet_01v8
+set x 1.0
+set x [tap tap_p_left n $x]
+set x [device bias_diode_a $p 4 0.5 $x]
+set x [device tail $p 4 0.5 $x]
+set x [device bias_diode_b $p 4 0.5 $x]
+set x [tap tap_p_bias n $x]
+
+# input pair in 10 um fingers, sense and reference alternated, a dummy at each end
+set pair {dummy_left ref sense ref sense sense ref sense ref dummy_right}
+set index 0
+foreach role $pair {
+    set x [device pair_$index $p 10 0.15 $x]
+    incr index
+}
+set x [tap tap_p_pair n $x]
+set x [device turn_diode_low $p 8 2 $x]
+set x [device source_low $p 8 2 $x]
+set x [device turn_diode_high_a $p 8 0.5 $x]
+set x [device source_high_a $p 8 0.5 $x]
+set x [device source_high_b $p 8 0.5 $x]
+set x [device turn_diode_high_b $p 8 0.5 $x]
+set x [device off_bias $p 0.84 0.25 $x]
+set x [device off_turn $p 0.84 0.25 $x]
+set x [tap tap_p_right n $x]
+set pmos_end $x
+rect nwell 0 -0.6 [expr {$pmos_end + 0.2}] 11.4
+
+# nmos row: self-cascoded diodes and mirrors, the gate clamp
+set n sky130_fd_pr__nfet_01v8
+set x [expr {$pmos_end + 2.5}]
+set x [tap tap_n_left p $x]
+foreach name {turn diode_sense diode_ref sink} {
+    set x [device ${name}_low $n 4 4 $x]
+}
+set x [tap tap_n_mirror p $x]
+foreach name {turn diode_sense diode_ref sink} {
+    set x [device ${name}_high $n 8 1 $x]
+}
+set x [device off_gate $n 0.42 0.15 $x]
+set x [tap tap_n_middle p $x]
+
+# lvt cascode, 80 um in 10 um fingers
+set x [expr {$x + 1.0}]
+for {set index 0} {$index < 8} {incr index} {
+    set x [device cascode_$index sky130_fd_pr__nfet_01v8_lvt 10 0.25 $x]
+    if {$index == 3} {set x [tap tap_n_cascode p [expr {$x + 0.5}]]}
+}
+set x [tap tap_n_right p [expr {$x + 0.5}]]
+set row_end $x
+
+# wiring
+terminal tap_p_left s VDD
+terminal tap_p_right s VDD
+terminal tap_n_left s VSS
+terminal tap_n_middle s VSS
+terminal tap_n_right s VSS
+foreach name {tap_p_bias tap_p_pair} {terminal $name s VDD}
+foreach name {tap_n_mirror tap_n_cascode} {terminal $name s VSS}
+wire bias_diode_a VDD BIAS_WE_P BIAS_WE_P
+wire bias_diode_b VDD BIAS_WE_P BIAS_WE_P
+wire tail VDD BIAS_WE_P tail
+set index 0
+foreach role $pair {
+    switch $role {
+        dummy_left - dummy_right {wire pair_$index VDD VDD VDD}
+        sense {wire pair_$index tail WE_SENSE sense_drain}
+        ref {wire pair_$index tail VWE ref_drain}
+    }
+    incr index
+}
+wire turn_diode_low VDD turn turn_diode_mid
+wire source_low VDD turn source_mid
+wire turn_diode_high_a turn_diode_mid turn turn
+wire turn_diode_high_b turn_diode_mid turn turn
+wire source_high_a source_mid turn gate
+wire source_high_b source_mid turn gate
+wire off_bias VDD ENABLE BIAS_WE_P
+wire off_turn VDD ENABLE turn
+wire turn_low VSS sense_drain turn_mid
+wire diode_sense_low VSS sense_drain diode_sense_mid
+wire diode_ref_low VSS ref_drain diode_ref_mid
+wire sink_low VSS ref_drain sink_mid
+wire turn_high turn_mid sense_drain turn
+wire diode_sense_high diode_sense_mid sense_drain sense_drain
+wire diode_ref_high diode_ref_mid ref_drain ref_drain
+wire sink_high sink_mid ref_drain gate
+wire off_gate VSS ENABLE_B gate
+for {set index 0} {$index < 8} {incr index} {
+    wire cascode_$index WE gate D
+}
+
+# compensation capacitor under the tracks, top plate on gate
+set capacitor [device_cell sky130_fd_pr__cap_mim_m3_1 20 20]
+load $cell
+set cap_x 12.0
+set cap_y [expr {[track_y VSS] - 14.0}]
+box values [u $cap_x] [u $cap_y] [u $cap_x] [u $cap_y]
+getcell $capacitor child 0 0
+# the via to metal3 stays 1.34 um clear of the plate
+rect m4 [expr {$cap_x - 1.0}] [expr {$cap_y + 9.0}] [expr {$cap_x + 1.0}] [expr {$cap_y + 12.4}]
+via3 $cap_x [expr {$cap_y + 12.2}]
+rect m3 [expr {$cap_x - 0.2}] [expr {$cap_y + 12.2}] [expr {$cap_x + 0.2}] [track_y gate]
+via2 $cap_x [track_y gate]
+use gate $cap_x
+foreach offset {4.0 6.0 8.0} {
+    set x [expr {$cap_x + $offset}]
+    rect m3 [expr {$x - 0.2}] [expr {$cap_y + 9.0}] [expr {$x + 0.2}] [track_y VSS]
+    via2 $x [track_y VSS]
+    use VSS $x
+}
+
+draw_tracks
+foreach net {VDD VSS VWE WE WE_SENSE D BIAS_WE_P ENABLE ENABLE_B} {
+    port_label $net
+}
+
+select top cell
+gds write $cell.gds
+quit -noprompt
