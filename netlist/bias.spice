@@ -14,7 +14,23 @@ xen_b_p ENABLE_B ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.
 * long channel keeps the off leakage near 25 pA at ff, 70 C, with 320 ohm on at ss, -10 C
 xheader VDDL ENABLE_B VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 20 pF holds the droop at the clock edges near 20 mV
-xdecouple VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* sixteen equal 25 um units, because a MIM generator unit stops at 30 um
+xdecouple_0 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_1 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_2 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_3 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_4 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_5 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_6 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_7 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_8 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_9 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_10 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_11 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_12 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_13 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_14 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecouple_15 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * nmos reference, self-biased high-swing cascode
 * the wide upper device sets the lower one's vds near 0.13 V, so every copy works from 0.3 V
@@ -61,19 +77,4 @@ xoff_tia_n BIAS_TIA_N ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xoff_mult_n BIAS_MULT_N ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_dac BIAS_DAC_N ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-cwire_enable_in_b enable_in_b VSS 2f
-cwire_ibias IBIAS VSS 20f
-cwire_ref_n_mid ref_n_mid VSS 2f
-cwire_we_mid we_mid VSS 2f
-cwire_ctrl_mid ctrl_mid VSS 2f
-cwire_tia_p_mid tia_p_mid VSS 2f
-cwire_mult_p_mid mult_p_mid VSS 2f
-cwire_int_mid int_mid VSS 2f
-cwire_feed_mid feed_mid VSS 2f
-cwire_ref_p ref_p VSS 20f
-cwire_ref_p_mid ref_p_mid VSS 2f
-cwire_tia_n_mid tia_n_mid VSS 2f
-cwire_mult_n_mid mult_n_mid VSS 2f
-cwire_dac_mid dac_mid VSS 2f
 .ends bias
