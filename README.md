@@ -97,5 +97,6 @@ READY after 75.
 | trim/ | the trim procedure and the command benches that use it (transfer, wakeup) |
 | measure/ | measurements of the decks: period means, lines, settling, loop gain, noise |
 | tests/ | unit tests, with their inputs in tests/cases/ |
-| doc/ | the design review table and the design failures |
+| layout/ | one Magic script a drawn block, and render.py, which draws a block's GDS as a PNG |
+| doc/ | the design review table, the design failures and the layout pictures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
