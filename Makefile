@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := bias we_buffer commutator tia_amp gain_ladder
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit layout signoff multiplier-offset
+.PHONY: demo test unit layout pictures signoff multiplier-offset
 
 demo:
 	signoff sim $(CONFIG) function --corner typical
@@ -18,6 +18,10 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
 	test -s $@
+
+# the committed layout pictures in doc/, remade from the built GDS
+pictures: layout
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done
 
 signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reading the specification and the plan, with hand
-calculation and no simulation. A second review of the plan added cases 14 to 17. Each row gives
+calculation and no simulation. A second review of the plan added cases 14 to 17. A review of the
+drawn core and the logic plan added cases 18 to 22, of which 20 and 21 concern the model and the
+sequencer and come with them, and the review of the first landing added cases 23 to 27. Each row gives
 the failing case as found, its severity, the fix, and the test or run that covers it. Rows whose
 part is not built yet are listed in signoff/pending.
 
@@ -117,3 +119,63 @@ part is not built yet are listed in signoff/pending.
      - wake-up passes wrongly
      - The wakeup bench trims first and fails when the final VOUT is not within 50 mV of 1.3 V.
      - wakeup
+   * - 18
+     - The extraction carries capacitance only, so a DC block row reprints its schematic figure:
+       a 35-square metal1 jog in one ladder junction (4.4 ohm) takes the code-0 step from 1.54%
+       past 1.6% on silicon while CI stays green.
+     - row fails on silicon
+     - bias is judged by its start-up after EN and tia_amp by its loop margin, both moved by
+       extracted capacitance. The ladder's junctions are drawn alike and the string turns
+       through whole units; the bias straps are wide.
+     - start_up (signoff/bias.toml), loop_margin (signoff/tia_amp.toml), step
+       (signoff/gain_ladder.toml); layout/gain_ladder.tcl and layout/bias.tcl
+   * - 19
+     - Eleven transfer runs of 10 CPU-minutes or more, the drawn blocks, the crossings and the
+       faults take CI past 150 CPU-minutes, and the typical transfer run timed out at 20
+       minutes with eight runs side by side.
+     - CI time
+     - Transients on KLU with reltol 2e-3; each capture held only as long as its start error
+       needs and checked for settling from two period means 40 us apart, with one rerun from the
+       extrapolated final value; mismatch samples skip the six-current sweep.
+     - CI time and each bench's CPU time in the README; the settling line printed for every
+       capture of transfer and wakeup; tests/test_signal.py
+   * - 22
+     - A commutator without deep n-well keeps its bulks on VMID in the block's own extraction, so
+       LVS still matches and a planted fault of that kind passes.
+     - faults check fails
+     - Every block with an isolated p-well (commutator, gain_ladder) has a VSS substrate ring,
+       so a p-well off its deep n-well shorts VMID or S to VSS. The planted copy was run once by
+       hand before its entry was written.
+     - fault commutator_no_deep_nwell (signoff/commutator.toml); the circuit faults come with
+       the model and are listed in signoff/pending
+   * - 23
+     - The TIA's swing was not held to the specification's 0.4 V: the string is about
+       12.1 kohm at slow_cold, so 30 uA asks 0.36 V before the edge overshoot.
+     - row unchecked
+     - The function bench prints tia_swing_v, the largest |OUT - VMID| over the last period at
+       30 uA.
+     - tia_swing in signoff/concorr.toml and signoff/crossings.toml
+   * - 24
+     - WE sat 4.2 mV below VWE at typical and 6.6 mV at slow_cold, most of it the OTA's
+       systematic offset from unequal mirror drains.
+     - cell bias off
+     - Self-cascoded mirrors in we_buffer's OTA, with headroom kept at 1.62 V and -10 C.
+     - we_hold (signoff/we_buffer.toml); stability_cascode
+   * - 25
+     - Each self-biased block's start-up was not shown.
+     - start-up unshown
+     - No block biases itself: every current comes from IBIAS through the bias block, which
+       starts from its power-down clamps. The README says so per block.
+     - start_up (signoff/bias.toml); wakeup, which starts the channel from power-down
+   * - 26
+     - The output ripple was not reported.
+     - datasheet gap
+     - The function bench prints ripple_mv, the peak-to-peak VOUT over the last period at
+       30 uA.
+     - function (reported figure)
+   * - 27
+     - measure/multiplier_offset.py imported the trim, so the measurement layer depended on it.
+     - structure
+     - The ngspice start-up lines and the channel run are in measure/channel.py, and trim
+       imports measure only.
+     - tests/test_layers.py

@@ -116,6 +116,50 @@ Offset DAC step of 8.86 nA (block deck, typical)
 Integrator op-amp offset of 2.4 mV sigma (block mismatch run, typical)
    The pair was made six units wide and the loads 6/4, for 1.49 mV.
 
+WE held 4.2 mV below VWE at typical and 6.6 mV at slow_cold (block deck, 30 uA)
+   Most of the error was the OTA's systematic offset, not its gain: 5.9 mV of it was already
+   there at 5 uA, because the mirrors' drains sat at very different voltages (at slow_cold the
+   PMOS diode had 1.17 V across it against 0.31 V on its copy). Longer mirrors gave 3.80 mV,
+   a 16/4 PMOS 3.66 mV and a 24/6 PMOS 4.80 mV, worse since its higher Vsg lowered the turning
+   node. Self-cascoded NMOS mirrors (8/1 over 4/4) gave 2.25 mV, and adding a 32/1 over 16/4
+   PMOS gave 1.81 mV but took the cascode loop to 58.2 degrees at typical. The PMOS mirror is
+   16/0.5 over 8/2, for 1.95 mV and 65.6 degrees (we_buffer_hold, loop_cascode, slow_cold).
+
+Layout
+------
+
+Devices drawn over each other (all drawn blocks)
+   The kit's generators always draw at the cell's origin and reset the box, so two devices drawn
+   flat in one cell landed on top of each other. Each device is drawn in a cell of its own and
+   placed with getcell.
+
+Undersized contacts (tia_amp)
+   With `units microns` the generators drew contacts below the 0.17 um minimum. The scripts keep
+   Magic's internal units and give coordinates with an um suffix.
+
+Metal2 and via2 spacing (tia_amp, 7 KLayout errors on m2.2 and 7 on via2.2, 42 in Magic)
+   Risers of one net 0.395 um apart each had a via2 of their own, and a bridge ended 0.115 um
+   from the next via of the same net. Such risers share one via and are bridged in metal2, and
+   bridges reach only where no riser of another net passes between.
+
+tia_amp at 6322 um2 (first floorplan)
+   NMOS and PMOS rows side by side with one routing channel put the folding sources far from the
+   pair. Two channels with metal4 bridges, the PMOS row above the NMOS row, give 3855 um2.
+
+MIM larger than the generator (tia_amp, bias)
+   The MIM generator stops at 30 um a side. The TIA's 32 x 32 um load became two 22.6 um units
+   (0.25% more) and the bias block's 100 x 100 um decoupling sixteen 25 um units (20.30 pF
+   against 20.08 pF), in the schematics too.
+
+MIM plate and latch-up rules (we_buffer)
+   A bottom plate left off the VSS track failed LVS, the top plate's via to metal3 sat 1.15 um
+   from the MIM (capm.2b_a, capm.11), and diffusion lay more than 15 um from a tap (LU.2, LU.3).
+   The track reaches the plate, the via sits 2 um away, and a tap stands every eight columns.
+
+Bias start-up read 48 us (bias_start)
+   Trapezoidal integration made each line's current step 0.27 uA back and forth, so no line
+   stayed inside 1% of its final value. The bench integrates with gear.
+
 Channel
 -------
 
@@ -135,3 +179,9 @@ Wake-up operating point diverged at fast_hot, rs = 500 ohm (CI run in a clean cl
    has no path to ground, so the operating point put it near 1.7e15 V and the transient stopped at
    its first step. The cell now leaks 1 Gohm from its solution to ground, for the tissue: 0.25 nA
    with RE held at 0.25 V.
+
+First capture restarted and still unsettled (transfer, typical)
+   The start on VOUT was the predicted period mean, but the record starts 1 us before REF rises,
+   near the ripple's low point, 2.14% of the signal below the mean. A 30 uA point started 25 mV
+   high, and its rerun from the extrapolated final value was still 5 mV away after 100 us. The
+   start is now the mean less that share, scaled by T/tau of the corner.
