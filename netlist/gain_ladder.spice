@@ -237,133 +237,4 @@ xnlow4_0 level4_0 GAIN4_B TAP S sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 a
 xplow4_0 level4_0 GAIN4 TAP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnhigh4_0 level4_1 GAIN4 TAP S sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphigh4_0 level4_1 GAIN4_B TAP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads, and the isolated p-well on S
-cwell_s S VSS 60f
-cwire_string1 string1 VSS 1f
-cwire_string2 string2 VSS 1f
-cwire_string3 string3 VSS 1f
-cwire_string4 string4 VSS 1f
-cwire_string5 string5 VSS 1f
-cwire_string6 string6 VSS 1f
-cwire_string7 string7 VSS 1f
-cwire_string8 string8 VSS 1f
-cwire_string9 string9 VSS 1f
-cwire_string10 string10 VSS 1f
-cwire_string11 string11 VSS 1f
-cwire_string12 string12 VSS 1f
-cwire_string13 string13 VSS 1f
-cwire_string14 string14 VSS 1f
-cwire_string15 string15 VSS 1f
-cwire_string16 string16 VSS 1f
-cwire_string17 string17 VSS 1f
-cwire_string18 string18 VSS 1f
-cwire_string19 string19 VSS 1f
-cwire_string20 string20 VSS 1f
-cwire_string21 string21 VSS 1f
-cwire_string22 string22 VSS 1f
-cwire_string23 string23 VSS 1f
-cwire_string24 string24 VSS 1f
-cwire_string25 string25 VSS 1f
-cwire_string26 string26 VSS 1f
-cwire_string27 string27 VSS 1f
-cwire_string28 string28 VSS 1f
-cwire_string29 string29 VSS 1f
-cwire_string30 string30 VSS 1f
-cwire_string31 string31 VSS 1f
-cwire_string32 string32 VSS 1f
-cwire_string33 string33 VSS 1f
-cwire_string34 string34 VSS 1f
-cwire_string35 string35 VSS 1f
-cwire_string36 string36 VSS 1f
-cwire_string37 string37 VSS 1f
-cwire_string38 string38 VSS 1f
-cwire_string39 string39 VSS 1f
-cwire_string40 string40 VSS 1f
-cwire_string41 string41 VSS 1f
-cwire_string42 string42 VSS 1f
-cwire_string43 string43 VSS 1f
-cwire_string44 string44 VSS 1f
-cwire_string45 string45 VSS 1f
-cwire_string46 string46 VSS 1f
-cwire_string47 string47 VSS 1f
-cwire_string48 string48 VSS 1f
-cwire_string49 string49 VSS 1f
-cwire_string50 string50 VSS 1f
-cwire_string51 string51 VSS 1f
-cwire_string52 string52 VSS 1f
-cwire_string53 string53 VSS 1f
-cwire_string54 string54 VSS 1f
-cwire_string55 string55 VSS 1f
-cwire_string56 string56 VSS 1f
-cwire_string57 string57 VSS 1f
-cwire_string58 string58 VSS 1f
-cwire_string59 string59 VSS 1f
-cwire_string60 string60 VSS 1f
-cwire_string61 string61 VSS 1f
-cwire_string62 string62 VSS 1f
-cwire_string63 string63 VSS 1f
-cwire_string64 string64 VSS 1f
-cwire_tap0 tap0 VSS 3f
-cwire_tap1 tap1 VSS 3f
-cwire_tap2 tap2 VSS 3f
-cwire_tap3 tap3 VSS 3f
-cwire_tap4 tap4 VSS 3f
-cwire_tap5 tap5 VSS 3f
-cwire_tap6 tap6 VSS 3f
-cwire_tap7 tap7 VSS 3f
-cwire_tap8 tap8 VSS 3f
-cwire_tap9 tap9 VSS 3f
-cwire_tap10 tap10 VSS 3f
-cwire_tap11 tap11 VSS 3f
-cwire_tap12 tap12 VSS 3f
-cwire_tap13 tap13 VSS 3f
-cwire_tap14 tap14 VSS 3f
-cwire_tap15 tap15 VSS 3f
-cwire_tap16 tap16 VSS 3f
-cwire_tap17 tap17 VSS 3f
-cwire_tap18 tap18 VSS 3f
-cwire_tap19 tap19 VSS 3f
-cwire_tap20 tap20 VSS 3f
-cwire_tap21 tap21 VSS 3f
-cwire_tap22 tap22 VSS 3f
-cwire_tap23 tap23 VSS 3f
-cwire_tap24 tap24 VSS 3f
-cwire_tap25 tap25 VSS 3f
-cwire_tap26 tap26 VSS 3f
-cwire_tap27 tap27 VSS 3f
-cwire_tap28 tap28 VSS 3f
-cwire_tap29 tap29 VSS 3f
-cwire_tap30 tap30 VSS 3f
-cwire_tap31 tap31 VSS 3f
-cwire_level1_0 level1_0 VSS 2f
-cwire_level1_1 level1_1 VSS 2f
-cwire_level1_2 level1_2 VSS 2f
-cwire_level1_3 level1_3 VSS 2f
-cwire_level1_4 level1_4 VSS 2f
-cwire_level1_5 level1_5 VSS 2f
-cwire_level1_6 level1_6 VSS 2f
-cwire_level1_7 level1_7 VSS 2f
-cwire_level1_8 level1_8 VSS 2f
-cwire_level1_9 level1_9 VSS 2f
-cwire_level1_10 level1_10 VSS 2f
-cwire_level1_11 level1_11 VSS 2f
-cwire_level1_12 level1_12 VSS 2f
-cwire_level1_13 level1_13 VSS 2f
-cwire_level1_14 level1_14 VSS 2f
-cwire_level1_15 level1_15 VSS 2f
-cwire_level2_0 level2_0 VSS 4f
-cwire_level2_1 level2_1 VSS 4f
-cwire_level2_2 level2_2 VSS 4f
-cwire_level2_3 level2_3 VSS 4f
-cwire_level2_4 level2_4 VSS 4f
-cwire_level2_5 level2_5 VSS 4f
-cwire_level2_6 level2_6 VSS 4f
-cwire_level2_7 level2_7 VSS 4f
-cwire_level3_0 level3_0 VSS 6f
-cwire_level3_1 level3_1 VSS 6f
-cwire_level3_2 level3_2 VSS 6f
-cwire_level3_3 level3_3 VSS 6f
-cwire_level4_0 level4_0 VSS 8f
-cwire_level4_1 level4_1 VSS 8f
 .ends gain_ladder
