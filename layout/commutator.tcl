@@ -51,8 +51,8 @@ set gate_n {sum PHI_S dump PHI_M park PARK}
 set gate_p {sum PHI_SB dump PHI_MB park PARK_B}
 set outer {sum S dump VMID park VMID}
 set x_s -3.0
-set x_vmid 15.6
-set x_d 16.6
+set x_vmid 15.8
+set x_d 17.3
 
 foreach {name x fingers} $places {
     set orientation [expr {$name eq "dump" ? "h" : "0"}]
@@ -82,7 +82,7 @@ foreach row {0 1} {
     }
 }
 foreach {x net} [list $x_s S $x_vmid VMID $x_d D] {
-    rect metal1 [expr {$x - 0.2}] -2.93 [expr {$x + 0.2}] [expr {$row_p + $bus + 0.4}]
+    rect metal1 [expr {$x - 0.5}] -2.93 [expr {$x + 0.5}] [expr {$row_p + $bus + 0.4}]
     port $net metal1 $x [expr {$row_p / 2}]
 }
 
