@@ -39,10 +39,6 @@ xnmultiplier VDD TAP multiplier_source 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16
 imultiplier multiplier_source 0 9u
 rmultiplier multiplier_source 0 10meg
 
-* tight tolerances: the poly model's voltage-dependent value leaves the default
-* operating point about a millivolt loose, a third of a step
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15
-
 .control
 set step_max = 0
 set previous = 0

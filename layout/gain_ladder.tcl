@@ -110,13 +110,16 @@ for {set u 1} {$u <= 96} {incr u} {
     }
 }
 
-# dummies at the row ends, heads shorted so that LVS drops them
-foreach {row columns} {0 {0 1 2 34} 1 {0 34} 2 {0 34}} {
-    foreach c $columns {
-        set x [column $c]
-        set y0 [expr {$row * $row_pitch}]
-        rect metal1 [expr {$x - 2.845}] [expr {$y0 - 2.35}] [expr {$x + 2.845}] [expr {$y0 + 2.35}]
-    }
+# dummies at the row ends, heads shorted so that LVS drops them and tied to the
+# row's substrate ring, because a dummy left floating makes the operating point singular
+set ring_left -3.43
+set ring_right [expr {[column 34] + 3.43}]
+foreach {row last_left} {0 2 1 0 2 0} {
+    set y0 [expr {$row * $row_pitch}]
+    rect metal1 $ring_left [expr {$y0 - 2.35}] [expr {[column $last_left] + 2.845}] [expr {$y0 + 2.35}]
+    li_strap $ring_left [expr {$y0 - 2.2}] $ring_left [expr {$y0 + 2.2}]
+    rect metal1 [expr {[column 34] - 2.845}] [expr {$y0 - 2.35}] $ring_right [expr {$y0 + 2.35}]
+    li_strap $ring_right [expr {$y0 - 2.2}] $ring_right [expr {$y0 + 2.2}]
 }
 
 # tree: mux at in-order place p, level 0 on even places, the root at 15
