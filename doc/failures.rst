@@ -156,6 +156,30 @@ MIM plate and latch-up rules (we_buffer)
    from the MIM (capm.2b_a, capm.11), and diffusion lay more than 15 um from a tap (LU.2, LU.3).
    The track reaches the plate, the via sits 2 um away, and a tap stands every eight columns.
 
+Commutator contacts, wells and straps (commutator)
+   Contact cuts laid along the whole metal1 strap landed off the ring's local interconnect and
+   made islands, the kit's single gate pads were under the metal1 minimum area, and separate
+   pfet n-wells stood too close together. Cuts sit only over the rings, both rows of gate
+   contacts are joined by bars, and one n-well covers the pfet row. The VDD strap first ran on
+   the deep n-well ring's top edge across the S, VMID and D lines, which DRC does not see; it
+   runs on the bottom edge, which no line crosses.
+
+Capacitor row shorts and spacing (gain_ladder)
+   A thin metal3 bar joining the bottom plates broke capm.11, and a metal4 bar over the top
+   plates touched the generator's metal4 tab of each bottom plate, shorting S to OUT. One metal3
+   plate lies under the whole row, and the top plates are joined by a bar above the row with
+   stubs down to each plate.
+
+Extracted step 1.5526% against 1.5387% on the schematic (gain_ladder_steps, typical)
+   The shorted dummy units floated, so the operating point was singular and ngspice fell back to
+   a transient one, leaving tree nodes 0.1 to 0.4 mV off. The dummies are tied to their row's
+   substrate ring.
+
+Ladder units drawn 0.66 um long (gain_ladder)
+   The generator snaps the 0.655 um unit to 0.66 um, and LVS does not compare resistor bodies,
+   so the extracted tap at code 12 sat 0.26% above the schematic's. The schematic's units are
+   0.66 um, as drawn.
+
 Bias start-up read 48 us (bias_start)
    Trapezoidal integration made each line's current step 0.27 uA back and forth, so no line
    stayed inside 1% of its final value. The bench integrates with gear.

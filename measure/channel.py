@@ -4,8 +4,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from measure.data import read_columns, run_folder
-from measure.signal import period_mean, settling_residual
+from measure.signal import REFERENCE_PERIOD, period_mean, settling_residual
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
@@ -17,6 +19,11 @@ TRANSIENT_OPTIONS = ".options klu reltol=2e-3"
 # each capture is judged by how far its last period mean can still be from the final value
 SETTLING_TOLERANCE = 0.5e-3
 SETTLING_LAG = 40e-6
+
+# P starts at the op-amp reference, 5/9 VMID, until captures show where it settles. A start that
+# ignores the integrator's offset, or P's ripple, which grows with the current, moves VOUT by the
+# same amount at once, since C2 holds its charge.
+REFERENCE_SUMMING = 0.5
 
 
 @dataclass
@@ -32,19 +39,21 @@ class Point:
 
 @dataclass
 class Capture:
+    """One record (time, VOUT, P): the period-mean VOUT of its last reference period, how far an
+    exponential approach with the integrator's tau still has to go from it, and VOUT and the
+    summing node P at the last whole period, the phase at which every record starts."""
     current: float
     mean: float
     residual: float
+    boundary: float
+    summing: float
 
 
-def read_capture(path, tau=None):
-    """Period-mean VOUT of the last reference period of a capture (time, VOUT), and with tau the
-    distance that an exponential approach still has to go from it."""
-    columns = read_columns(path, 2)
-    mean = period_mean(columns[:, 0], columns[:, 1])
-    if tau is None:
-        return mean
-    return mean, settling_residual(columns[:, 0], columns[:, 1], tau, SETTLING_LAG)
+def read_capture(path, current, tau):
+    time, vout, summing = read_columns(path, 3).T
+    boundary = np.floor(time[-1] / REFERENCE_PERIOD + 1e-6) * REFERENCE_PERIOD
+    return Capture(current, period_mean(time, vout), settling_residual(time, vout, tau, SETTLING_LAG),
+                   float(np.interp(boundary, time, vout)), float(np.interp(boundary, time, summing)))
 
 
 def is_mismatch_sample(header):
@@ -61,8 +70,20 @@ class Channel:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.rs = rs if rs is not None else float(os.environ.get("SIGNOFF_RS", 1000))
         self.cdl = cdl
+        self.settled_summing = {}
         self.runs = 0
         (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+    def summing(self, current):
+        """P at the start of a record at this current, on the line through the latest captures."""
+        known = sorted(self.settled_summing.items())
+        if not known:
+            return REFERENCE_SUMMING
+        if len(known) == 1:
+            return known[0][1]
+        currents, values = np.array(known).T
+        slope, intercept = np.polyfit(currents, values, 1)
+        return intercept + slope * current
 
     def deck(self, points, supply, temperature, enable, extra=()):
         first = points[0]
@@ -76,6 +97,7 @@ class Channel:
             f".include {ROOT}/benches/sensor.spice",
             f".param isig={first.current:g} rs={self.rs:g} cdl={self.cdl:g}",
             f".param gain_code={first.gain_code} offs_code={first.offset_code} start={first.start:g}",
+            f".param summing={self.summing(first.current):.6g}",
             enable,
             f".include {ROOT}/benches/pins.spice",
             TRANSIENT_OPTIONS,
@@ -89,9 +111,10 @@ class Channel:
                 f"alterparam gain_code={point.gain_code}",
                 f"alterparam offs_code={point.offset_code}",
                 f"alterparam start={point.start:g}",
+                f"alterparam summing={self.summing(point.current):.6g}",
                 "reset",
                 f"tran 100n {point.hold:.4g}",
-                f"wrdata {point.name}.txt v(VOUT)",
+                f"wrdata {point.name}.txt v(VOUT) v(xchip.P)",
             ]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
@@ -121,4 +144,6 @@ class Channel:
 
     def captures(self, points, supply, temperature, tau, **options):
         paths = self.run(points, supply, temperature, **options)
-        return [Capture(point.current, *read_capture(path, tau)) for point, path in zip(points, paths)]
+        captures = [read_capture(path, point.current, tau) for point, path in zip(points, paths)]
+        self.settled_summing.update((capture.current, capture.summing) for capture in captures)
+        return captures

@@ -76,11 +76,24 @@ def test_captures_at_the_wrong_currents_fail():
 
 def test_garbled_or_missing_capture_fails():
     with pytest.raises(ValueError, match="unreadable number"):
-        read_capture(CASES / "capture_garbled.txt")
-    with pytest.raises(ValueError, match="fields, expected 2"):
-        read_capture(CASES / "capture_one_column.txt")
+        read_capture(CASES / "capture_garbled.txt", 5e-6, 60e-6)
+    with pytest.raises(ValueError, match="fields, expected 3"):
+        read_capture(CASES / "capture_one_column.txt", 5e-6, 60e-6)
     with pytest.raises(FileNotFoundError):
-        read_capture(CASES / "no_such_capture.txt")
+        read_capture(CASES / "no_such_capture.txt", 5e-6, 60e-6)
+
+
+def test_capture_gives_the_values_at_the_last_whole_period(tmp_path):
+    time = np.linspace(0, 95e-6, 9501)
+    vout = 1.3 + 0.05 * np.sin(2 * np.pi * time / 10e-6 + 1.0)
+    summing = 0.5 + 1e-3 * time / 95e-6
+    path = tmp_path / "capture.txt"
+    np.savetxt(path, np.column_stack([time, vout, summing]))
+    capture = read_capture(path, 30e-6, 60e-6)
+    assert capture.mean == pytest.approx(1.3, abs=1e-6)
+    assert abs(capture.residual) < 1e-6
+    assert capture.boundary == pytest.approx(1.3 + 0.05 * np.sin(1.0), abs=1e-6)
+    assert capture.summing == pytest.approx(0.5 + 1e-3 * 90 / 95, abs=1e-8)
 
 
 def test_hold_takes_the_start_error_down_to_the_tolerance(monkeypatch):
@@ -92,3 +105,15 @@ def test_hold_takes_the_start_error_down_to_the_tolerance(monkeypatch):
     monkeypatch.setenv("SIGNOFF_RES", "high")
     assert transfer.hold_for(0.1, (0.0, error)) == pytest.approx(4 * 76e-6)
     assert transfer.hold_for(0.1, (0.0, SETTLING_TOLERANCE)) == transfer.SHORTEST_HOLD
+
+
+def test_summing_start_follows_the_latest_captures(tmp_path, monkeypatch):
+    from measure.channel import REFERENCE_SUMMING, Channel
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    channel = Channel(folder=tmp_path)
+    assert channel.summing(5e-6) == REFERENCE_SUMMING
+    channel.settled_summing.update({30e-6: 0.499, 5e-6: 0.502})
+    assert channel.summing(5e-6) == pytest.approx(0.502)
+    assert channel.summing(30e-6) == pytest.approx(0.499)
+    assert channel.summing(17.5e-6) == pytest.approx(0.5005)

@@ -11,7 +11,7 @@ from trim.codes import (HIGH_CURRENT, LOW_CURRENT, OFFSET_STEP, TARGET_GAIN, TAR
 
 TRIM_SUPPLY = 1.8
 TRIM_TEMPERATURE = 27.0
-START_NEAR_OUTPUT = ".ic v(VOUT)={start} v(xchip.P)=0.5"
+START_NEAR_OUTPUT = ".ic v(VOUT)={start} v(xchip.P)={summing}"
 LINEARITY_CURRENTS = np.linspace(LOW_CURRENT, HIGH_CURRENT, 6)
 
 # mismatch samples are also held at the supply and temperature of the extreme corners
@@ -64,8 +64,8 @@ def settled(channel, points, supply, temperature):
              if abs(capture.residual) > SETTLING_TOLERANCE]
     if again:
         retries = [Point(f"{point.name}_again", point.current, point.gain_code, point.offset_code,
-                         hold_for(capture.mean, (0.0, 2 * abs(capture.residual))),
-                         initial_output(capture.mean + capture.residual))
+                         hold_for(capture.mean, (0.0, 2 * abs(capture.residual) + 0.004)),
+                         capture.boundary + capture.residual)
                    for point, capture in again]
         redone = channel.captures(retries, supply, temperature, tau, extra=[START_NEAR_OUTPUT])
         for (point, first), capture in zip(again, redone):

@@ -28,7 +28,7 @@ def main():
                   ENABLE_TIME + RECORD, EXPECTED_FINAL)
     path, = channel.run([point], supply, temperature, enable=enable)
 
-    columns = read_columns(path, 2)
+    columns = read_columns(path, 3)
     ends, means = running_period_mean(columns[:, 0], columns[:, 1])
     final = means[-1]
     print(f"final period-mean VOUT {final:.4f} V with codes {trim.gain_code} and {trim.offset_code}")
