@@ -19,70 +19,126 @@ integrator gives VOUT = 0.1 V + 40 mV/uA x I, that is 0.3 to 1.3 V, and a 5-bit 
 
 ## Results
 
-From signoff's spec table of the CI run in a clean clone on commit 891c6ca, 2026-12-24, which ended
-SIGNOFF OPEN. Every figure is from the transistor schematic with estimated wire loads. A row with a
-limit shows its worst over the corners and mismatch samples, a reported row its typical value. The
-rows not measured are on the pending list.
+From signoff's spec tables of the CI run in a clean clone on commit 19a9328, 2026-12-24, which ended
+SIGNOFF OPEN for concorr and SIGNOFF PASS for every other configuration. The five drawn blocks
+(bias, we_buffer, commutator, tia_amp, gain_ladder) are simulated from their extracted layouts,
+capacitance only, and the other five from their schematics with estimated wire loads, so a channel
+row is partly extracted; a row whose bench holds drawn blocks alone is extracted. A row with a limit
+shows its worst over the corners and mismatch samples, a reported row its typical value. The rows
+not measured are on the pending list.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| Gain from 5 and 20 uA, default codes, typical | at least 38, at most 42 mV/uA | 39.64 mV/uA | typical | met on the schematic |
-| Gain from 5 and 20 uA, default codes, within reach of the gain trim | at least 32, at most 48 mV/uA | 34.16 mV/uA | fast_hot | met on the schematic |
-| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.5359 % | fast_hot | met on the schematic |
-| Gain error after trim, mismatch runs | at most 1 % | 0.451 % | typical sample 7 | met on the schematic |
-| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.1038 % | slow_cold | met on the schematic |
-| Input-referred offset after trim | at most 150 nA | 38.37 nA | fast_hot | met on the schematic |
-| Input-referred offset after trim, mismatch runs | at most 150 nA | 79.29 nA | typical sample 3 | met on the schematic |
-| Gain error before trim (reported) | no limit | 1.131 % | typical | measured on the schematic (stretch) |
-| Input-referred offset before trim (reported) | no limit | 25.75 nA | typical | measured on the schematic (stretch) |
-| Gain at the corner's supply and temperature against 1.8 V, 27 C, trimmed (reported) | no limit | 0.001066 % | typical | measured on the schematic (stretch) |
-| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA | at most 1000 us | 547.5 us | slow_cold rs=2000 | met on the schematic |
-| Supply current in power-down, bench pins excluded | at most 100 nA | 0.9733 nA | fast_hot | met on the schematic |
-| Active power, sensor current excluded | at most 2 mW | 0.599 mW | typical | met on the schematic |
-| Phase margin, potentiostat control loop | at least 55 deg | 85.04 deg | fast_hot cdl=1e-08 rs=2000 | met on the schematic |
-| Phase margin, regulated-cascode loop | at least 55 deg | 76.3 deg | fast_hot cdl=1e-08 rs=2000 | met on the schematic |
-| Phase margin, TIA loop | at least 55 deg | 64.67 deg | fast_hot cdl=1e-08 rs=500 | met on the schematic |
-| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 66.59 deg | fast_hot | met on the schematic |
-| Phase margin, integrator op-amp loop | at least 55 deg | 65.52 deg | fast_hot | met on the schematic |
-| Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 31.43 nA | typical | missed on the schematic (stretch) |
-| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % |  |  | not measured |
-| Seeds within 0.5% gain error after trim (model) | at least 95 % |  |  | not measured (stretch) |
-| Self-checking logic bench around the model: failures | at most 0 |  |  | not measured |
-| Outputs unknown after reset (Icarus) | at most 0 |  |  | not measured |
-| Routing violations of the logic (stock OpenROAD flow) | at most 0 |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns |  |  | not measured |
+| Row | Limit | Result | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 39.64 mV/uA | typical | partly extracted | met |
+| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.173 mV/uA | fast_hot | partly extracted | met |
+| TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37992 V | slow_cold | partly extracted | met |
+| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.52676 % | fast_hot | partly extracted | met |
+| Gain error after trim, mismatch runs | at most 1 % | 0.60711 % | typical sample 1 | partly extracted | met |
+| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.10411 % | slow_cold | partly extracted | met |
+| Input-referred offset after trim | at most 150 nA | 39.422 nA | fast_hot | partly extracted | met |
+| Input-referred offset after trim, mismatch runs | at most 150 nA | 62.824 nA | typical sample 6 | partly extracted | met |
+| Gain error before trim (reported) | none | 1.1541 % | typical | partly extracted | reported |
+| Input-referred offset before trim (reported) | none | 27.493 nA | typical | partly extracted | reported |
+| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.5092 to 0.21968 % | slow_cold, fast_hot | partly extracted | reported |
+| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA | at most 1000 us | 547.5 us | slow_cold rs=2000 | partly extracted | met |
+| Supply current in power-down, bench pins excluded | at most 100 nA | 1.2409 nA | fast_hot | partly extracted | met |
+| Active power, sensor current excluded | at most 2 mW | 0.59894 mW | typical | partly extracted | met |
+| Phase margin, potentiostat control loop | at least 55 deg | 86.21 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
+| Phase margin, regulated-cascode loop | at least 55 deg | 66.24 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
+| Phase margin, TIA loop | at least 55 deg | 63.35 deg | fast_hot cdl=10 nF rs=500 | partly extracted | met |
+| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 57.86 deg | fast_hot | extracted | met |
+| Phase margin, integrator op-amp loop | at least 55 deg | 65.52 deg | fast_hot | schematic | met |
+| Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 26.78 nA | typical | partly extracted | missed (stretch) |
+| Model against transistors at 5, 15 and 30 uA | at most 0.5 % of span | | | | not built |
+| Seeds within 0.5% gain error after trim (model) | at least 95 % | | | | not built (stretch) |
+| Logic bench, reset test, routing, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | | not built |
+
+Each drawn block has a configuration of its own (signoff/BLOCK.toml), with zero DRC errors in the
+KLayout deck and Magic's full rules, an LVS match, and its row on the extracted netlist at every
+corner, from the same run:
+
+| Block | Row | Limit | Result | Where | Area |
+|---|---|---|---|---|---|
+| bias | start-up after EN, every line and VDDL within 1% | at most 20 us | 0.18152 us | slow_cold | 23950 um2 |
+| we_buffer | WE held at VWE, 5 and 30 uA | at most 5 mV | 1.9531 mV | slow_cold | 4822 um2 |
+| commutator | D from VMID over two periods at 30 uA | at most 100 mV | 34.976 mV | slow_cold | 645 um2 |
+| tia_amp | TIA loop margin with kit resistors and Cf, 5 and 30 uA | at least 55 deg | 64.27 deg | fast_hot | 3855 um2 |
+| gain_ladder | largest step between adjacent codes | at most 1.6 % | 1.5386 % | fast_hot | 18340 um2 |
+
+The commutator's configuration also plants a layout fault: its p-well left off the deep n-well,
+which the VSS substrate ring turns into a VMID-to-VSS short that LVS catches. The crossings of the
+supply, temperature and sheet ranges are in doc/crossings.rst.
 
 ## Use
 
-The channel is simulated with ngspice on the SKY130 kit under PDK_ROOT, and signed off with
-`signoff`, a tool that the project needs and does not contain. Only a run whose last line is
+The channel is simulated with ngspice on the SKY130 kit under PDK_ROOT, drawn with Magic, and signed
+off with `signoff`, a tool that the project needs and does not contain. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list,
 signoff/pending, which the test command prints.
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs the channel at the typical corner and prints its transfer (VOUT at 5, 20 and 30 uA, gain, intercept, active power) |
-| `make test` | runs the unit tests of the trim procedure and the measurements, then `signoff run signoff/concorr.toml` whole, then prints signoff/pending |
+| `make demo` | runs the channel at the typical corner and prints its transfer (VOUT at 5, 20 and 30 uA, gain, intercept, active power, TIA swing, ripple) |
+| `make layout` | builds build/layout/BLOCK.gds of the five drawn blocks from their scripts |
+| `make pictures` | remakes the layout pictures doc/layout_BLOCK.png from the built GDS |
+| `make test` | runs the unit tests, builds the layout, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
 | `make multiplier-offset` | a block sweep outside CI: the multiplier's unchopped mirror offset at P over 40 mismatch seeds at typical, against its 25 nA sigma budget |
 
-`.ci/run` installs numpy, scipy and pytest from PyPI and calls `make test`. The whole of it took 15 minutes in that run.
+`.ci/run` installs numpy, scipy and pytest from PyPI and calls `make test`.
+
+## CI time
+
+The CI run on commit 19a9328 took 14.0 minutes of wall time and 84.4 CPU-minutes (user and
+system time of `.ci/run`) on an 8-core machine of this kind. A 2-core machine, which was not
+tried, would need about 45 minutes for the same CPU time. Each bench's CPU time below is the sum over its runs, and its longest run was measured
+with every core busy; ngspice runs one thread, so a run's wall time is its CPU time. Both come
+from the run folders of that CI run. Every time-out is at least three times the longest run.
+
+| Configuration | Bench | Runs | CPU minutes | Longest run, minutes | Time-out, minutes |
+|---|---|---|---|---|---|
+| concorr | transfer | 11 | 38.5 | 4.95 | 20 |
+| concorr | wakeup | 6 | 22.7 | 4.68 | 20 |
+| concorr | function | 3 | 5.3 | 1.98 | 10 |
+| concorr | five loop benches | 42 | 2.8 | 0.21 | 5 |
+| concorr | powerdown | 1 | 0.5 | 0.54 | 5 |
+| concorr | noise | 1 | 0.2 | 0.24 | 5 |
+| crossings | function | 3 | 5.7 | 2.10 | 10 |
+| crossings | five loop benches | 42 | 3.2 | 0.28 | 5 |
+| crossings | powerdown | 3 | 2.2 | 0.78 | 5 |
+| five drawn blocks | their row benches | 15 | 1.8 | 0.43 | 5 |
+
+The transfer bench trims at 1.8 V and 27 C and then holds the codes, at each corner for six
+currents and in each mismatch sample for the end points at 1.62 V, -10 C and 1.98 V, 70 C.
+Transients run on KLU with reltol 2e-3, which moved a 300 us period mean by 0.11 mV. Each capture
+starts VOUT at its predicted value and P where the latest captures at that current settled, is held
+for tau times the log of its start error over 0.5 mV (0.05% of span), and is judged from two
+period means 40 us apart; a capture still more than 0.5 mV from its final value is run once more
+from its extrapolated final value, and fails the bench if it is still outside. In that CI run three
+of the 142 captures were run again. The wakeup bench runs the same trim before its 1.2 ms record.
 
 ## Blocks
 
 | Block | Design | VDD current at typical, from block decks written while designing and not kept |
 |---|---|---|
-| bias | self-biased high-swing cascode reference from IBIAS, 10 uA lines to every block, EN buffers, a 40/0.5 um pfet header with 20 pF making VDDL | 40 uA, 30 uA of it in the lines to tia_amp, multiplier and offset_dac |
-| we_buffer | PMOS-input symmetrical OTA driving an 80/0.25 um nfet_01v8_lvt cascode from WE to D, 0.8 pF on the cascode gate | 20 uA |
+| bias | high-swing cascode references from IBIAS, 10 uA lines to every block, EN buffers, a 40/0.5 um pfet header with 20 pF in sixteen MIM units making VDDL; drawn | 40 uA, 30 uA of it in the lines to tia_amp, multiplier and offset_dac |
+| we_buffer | PMOS-input symmetrical OTA with self-cascoded mirrors driving an 80/0.25 um nfet_01v8_lvt cascode from WE to D, 0.8 pF on the cascode gate; drawn with an interdigitated pair | 20 uA |
 | ctrl_amp | two-stage Miller op-amp with a PMOS input at 0.25 V and an NMOS sink on CE, VRE from 13 equal units | 40 uA |
-| commutator | three transmission gates (D to S, D to VMID, and the hold bypass) in isolated wells tied to VMID | none |
-| tia_amp | NMOS-input folded cascode with a common-centroid lvt pair, and a folded-cascode two-stage unity-gain buffer | 134 uA |
-| gain_ladder | 97 equal res_high_po units, taps 65 + k units above S, 9.37 pF across the string, a five-level tree of transmission gates | none |
+| commutator | three transmission gates (D to S, D to VMID, and the hold bypass) in isolated wells tied to VMID; drawn, p-well on deep n-well inside a VSS ring | none |
+| tia_amp | NMOS-input folded cascode with a common-centroid lvt pair, and a folded-cascode two-stage unity-gain buffer; drawn | 134 uA |
+| gain_ladder | 97 equal res_high_po units, taps 65 + k units above S, 9.37 pF across the string, a five-level tree of transmission gates; drawn in three rows with dummies, p-well on deep n-well inside a VSS ring | none |
 | multiplier | degenerated NMOS pair at VMID and TAP, NMOS quad on M and MB, degenerated cascoded mirrors to P | 47 uA |
 | integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF with Rz = 830 ohm, the hold switch | 46 uA |
 | offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 1 uA |
 | clock_gen | on VDDL: REF receiver, about 3 ns of make-before-break overlap between PHI_S and PHI_M, M and MB, PARK, code complements | 0.2 uA |
 | sequencer | not built; HOLD is tied inactive at the top | |
+
+No block has a second stable state. Every current is a copy of IBIAS, which the bench sinks from a
+current source: the bias block's NMOS reference is a diode on it and its PMOS reference is fed by
+an NMOS copy, and the TIA's high-swing cascode biases and the multiplier's cascode replicas are fed
+from those lines. No loop biases itself, so no block can sit at zero current while IBIAS flows.
+Starting from zero is shown twice: bias's start_up row raises EN from power-down with every line
+clamped to its off rail, and the wakeup bench starts the whole channel from power-down at every
+corner.
 
 The sequencer, when built, must hold its reset from a circuit on VDD while EN is low and until
 VDDL is valid, so that its counter never starts past the hold. It holds for 30 REF cycles and raises
@@ -95,8 +151,8 @@ READY after 75.
 | netlist/ | one subcircuit a block, and the top, concorr.spice, which only wires them |
 | benches/ | ngspice decks of the rows, the bench pins and the sensor cell |
 | trim/ | the trim procedure and the command benches that use it (transfer, wakeup) |
-| measure/ | measurements of the decks: period means, lines, settling, loop gain, noise |
-| tests/ | unit tests, with their inputs in tests/cases/ |
+| measure/ | the channel's ngspice runs and the measurements of the decks: period means, lines, settling, loop gain, noise |
+| tests/ | unit tests, with their inputs in tests/cases/, and the planted fault's patch in tests/faults/ |
 | layout/ | one Magic script a drawn block, and render.py, which draws a block's GDS as a PNG |
-| doc/ | the design review table, the design failures and the layout pictures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table, the design failures, the crossings and the layout pictures |
+| signoff/ | the sign-off configurations (concorr, crossings and one a drawn block), the benches that concorr and crossings share in signoff/channel/, the locked limits and the pending list |
