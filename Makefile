@@ -14,7 +14,7 @@ unit:
 # each script draws its block from the kit's generators and writes build/layout/BLOCK.gds
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/row.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
 	test -s $@

@@ -153,6 +153,6 @@ READY after 75.
 | trim/ | the trim procedure and the command benches that use it (transfer, wakeup) |
 | measure/ | the channel's ngspice runs and the measurements of the decks: period means, lines, settling, loop gain, noise |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted fault's patch in tests/faults/ |
-| layout/ | one Magic script a drawn block, and render.py, which draws a block's GDS as a PNG |
+| layout/ | one Magic script a drawn block, row.tcl with the row and track procedures that bias and we_buffer share, and render.py, which draws a block's GDS as a PNG |
 | doc/ | the design review table, the design failures, the crossings and the layout pictures |
 | signoff/ | the sign-off configurations (concorr, crossings and one a drawn block), the benches that concorr and crossings share in signoff/channel/, the locked limits and the pending list |
