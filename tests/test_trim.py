@@ -117,3 +117,42 @@ def test_summing_start_follows_the_latest_captures(tmp_path, monkeypatch):
     assert channel.summing(5e-6) == pytest.approx(0.502)
     assert channel.summing(30e-6) == pytest.approx(0.499)
     assert channel.summing(17.5e-6) == pytest.approx(0.5005)
+
+
+class FakeChannel:
+    """Hands back captures with the residuals given, one list for each call."""
+
+    def __init__(self, *residuals):
+        self.residuals = list(residuals)
+        self.calls = []
+
+    def captures(self, points, supply, temperature, tau, **options):
+        from measure.channel import Capture
+        self.calls.append(points)
+        residuals = self.residuals.pop(0)
+        return [Capture(point.current, 0.1 + 40e3 * point.current, residual, 0.09, 0.5)
+                for point, residual in zip(points, residuals)]
+
+
+def points():
+    from measure.channel import Point
+    return [Point(f"p{index}", current, 12, 16, 100e-6, 0.3) for index, current in enumerate((5e-6, 30e-6))]
+
+
+def test_unsettled_point_runs_again_from_its_extrapolated_value(monkeypatch):
+    from trim import transfer
+    monkeypatch.setenv("SIGNOFF_RES", "typical")
+    channel = FakeChannel([0.1e-3, -0.8e-3], [0.2e-3])
+    result = transfer.settled(channel, points(), 1.8, 27.0)
+    assert [len(call) for call in channel.calls] == [2, 1]
+    again, = channel.calls[1]
+    assert again.current == 30e-6
+    assert again.start == pytest.approx(0.09 - 0.8e-3)
+    assert result == [(5e-6, pytest.approx(0.3)), (30e-6, pytest.approx(1.3))]
+
+
+def test_point_still_unsettled_after_a_second_run_fails(monkeypatch):
+    from trim import transfer
+    monkeypatch.setenv("SIGNOFF_RES", "typical")
+    with pytest.raises(RuntimeError, match="after a second run"):
+        transfer.settled(FakeChannel([0.6e-3, 0.1e-3], [-0.6e-3]), points(), 1.8, 27.0)

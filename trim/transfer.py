@@ -60,21 +60,22 @@ def settled(channel, points, supply, temperature):
     still outside after that fails the bench."""
     tau = integrator_tau()
     captures = channel.captures(points, supply, temperature, tau, extra=[START_NEAR_OUTPUT])
-    again = [(point, capture) for point, capture in zip(points, captures)
-             if abs(capture.residual) > SETTLING_TOLERANCE]
+    again = [index for index, capture in enumerate(captures) if abs(capture.residual) > SETTLING_TOLERANCE]
     if again:
-        retries = [Point(f"{point.name}_again", point.current, point.gain_code, point.offset_code,
-                         hold_for(capture.mean, (0.0, 2 * abs(capture.residual) + 0.004)),
-                         capture.boundary + capture.residual)
-                   for point, capture in again]
+        retries = [Point(f"{points[index].name}_again", points[index].current, points[index].gain_code,
+                         points[index].offset_code,
+                         hold_for(captures[index].mean, (0.0, 2 * abs(captures[index].residual) + 0.004)),
+                         captures[index].boundary + captures[index].residual)
+                   for index in again]
         redone = channel.captures(retries, supply, temperature, tau, extra=[START_NEAR_OUTPUT])
-        for (point, first), capture in zip(again, redone):
+        for index, capture in zip(again, redone):
+            point, first = points[index], captures[index]
             print(f"{point.name}: {first.residual * 1e3:.3f} mV from final after {point.hold * 1e6:.0f} us, "
                   f"run again: {capture.residual * 1e3:.3f} mV")
             if abs(capture.residual) > SETTLING_TOLERANCE:
                 raise RuntimeError(f"{point.name} is {capture.residual * 1e3:.3f} mV from its final value "
                                    f"after a second run, past {SETTLING_TOLERANCE * 1e3:g} mV")
-            captures[captures.index(first)] = capture
+            captures[index] = capture
     worst = max(abs(capture.residual) for capture in captures)
     print(f"settling check of {len(points)} points: worst {worst * 1e3:.3f} mV from final "
           f"(tolerance {SETTLING_TOLERANCE * 1e3:g} mV)")
