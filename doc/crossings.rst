@@ -32,7 +32,7 @@ at the typical corner only, so they are not judged here.
      - 70 C
      - high
 
-The figures come from the CI run in a clean clone on commit 19a9328, with the five drawn blocks
+The figures come from the CI run in a clean clone on commit 0bfbd4b, with the five drawn blocks
 extracted and the others as schematics. Every row was met, so no block needed mending.
 
 .. list-table::

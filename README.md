@@ -19,7 +19,7 @@ integrator gives VOUT = 0.1 V + 40 mV/uA x I, that is 0.3 to 1.3 V, and a 5-bit 
 
 ## Results
 
-From signoff's spec tables of the CI run in a clean clone on commit 19a9328, 2026-12-24, which ended
+From signoff's spec tables of the CI run in a clean clone on commit 0bfbd4b, 2026-12-24, which ended
 SIGNOFF OPEN for concorr and SIGNOFF PASS for every other configuration. The five drawn blocks
 (bias, we_buffer, commutator, tia_amp, gain_ladder) are simulated from their extracted layouts,
 capacitance only, and the other five from their schematics with estimated wire loads, so a channel
@@ -88,28 +88,32 @@ signoff/pending, which the test command prints.
 
 ## CI time
 
-The CI run on commit 19a9328 took 14.0 minutes of wall time and 84.4 CPU-minutes (user and
-system time of `.ci/run`) on an 8-core machine of this kind. A 2-core machine, which was not
-tried, would need about 45 minutes for the same CPU time. Each bench's CPU time below is the sum over its runs, and its longest run was measured
-with every core busy; ngspice runs one thread, so a run's wall time is its CPU time. Both come
-from the run folders of that CI run. Every time-out is at least three times the longest run.
+The CI run on commit 0bfbd4b took 14.7 minutes of wall time and 94.2 CPU-minutes (user and
+system time of `.ci/run`) on an 8-core machine of this kind; the CI run on commit 19a9328, on the
+same netlists, took 84.4 CPU-minutes, so runs side by side vary by about 10%. A 2-core machine, which was
+not tried, would need about 50 minutes for the same CPU time. Each bench's CPU time below is the sum
+over its runs, and its longest run was measured with every core busy; ngspice runs one thread, so a
+run's wall time is its CPU time. Both come from the run folders of that CI run. Every time-out is at
+least three times the longest run.
 
 | Configuration | Bench | Runs | CPU minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
-| concorr | transfer | 11 | 38.5 | 4.95 | 20 |
-| concorr | wakeup | 6 | 22.7 | 4.68 | 20 |
-| concorr | function | 3 | 5.3 | 1.98 | 10 |
-| concorr | five loop benches | 42 | 2.8 | 0.21 | 5 |
-| concorr | powerdown | 1 | 0.5 | 0.54 | 5 |
-| concorr | noise | 1 | 0.2 | 0.24 | 5 |
-| crossings | function | 3 | 5.7 | 2.10 | 10 |
-| crossings | five loop benches | 42 | 3.2 | 0.28 | 5 |
-| crossings | powerdown | 3 | 2.2 | 0.78 | 5 |
-| five drawn blocks | their row benches | 15 | 1.8 | 0.43 | 5 |
+| concorr | transfer | 11 | 47.3 | 5.92 | 25 |
+| concorr | wakeup | 6 | 25.3 | 4.93 | 25 |
+| concorr | function | 3 | 5.5 | 1.85 | 10 |
+| concorr | five loop benches | 42 | 3.0 | 0.30 | 5 |
+| concorr | powerdown | 1 | 0.6 | 0.56 | 5 |
+| concorr | noise | 1 | 0.3 | 0.31 | 5 |
+| crossings | function | 3 | 4.3 | 1.51 | 10 |
+| crossings | five loop benches | 42 | 3.1 | 0.24 | 5 |
+| crossings | powerdown | 3 | 1.8 | 0.65 | 5 |
+| five drawn blocks | their row benches | 15 | 1.7 | 0.40 | 5 |
 
 The transfer bench trims at 1.8 V and 27 C and then holds the codes, at each corner for six
 currents and in each mismatch sample for the end points at 1.62 V, -10 C and 1.98 V, 70 C.
-Transients run on KLU with reltol 2e-3, which moved a 300 us period mean by 0.11 mV. Each capture
+Transients run on KLU with reltol 2e-3, which moved the period mean of a 300 us, 30 uA transient at
+typical by 0.11 mV and took its CPU time from 37 to 21 s, in a deck run both ways while designing
+and not kept. Each capture
 starts VOUT at its predicted value and P where the latest captures at that current settled, is held
 for tau times the log of its start error over 0.5 mV (0.05% of span), and is judged from two
 period means 40 us apart; a capture still more than 0.5 mV from its final value is run once more
