@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := bias we_buffer commutator tia_amp gain_ladder
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit layout pictures signoff multiplier-offset
+.PHONY: demo test unit layout pictures signoff multiplier-offset logic flow
 
 demo:
 	signoff sim $(CONFIG) function --corner typical
@@ -18,6 +18,31 @@ build/layout/%.gds: layout/%.tcl layout/row.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
 	test -s $@
+
+# gate-level sequencer: Yosys maps the RTL on the kit's cells and logic/netlist.py writes it as SPICE
+# with the cells' power pins and the kit's cell netlists
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY_TT := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+logic: build/logic/sequencer.spice
+
+build/logic/sequencer.json: rtl/sequencer.sv Makefile
+	mkdir -p build/logic
+	yosys -q -l build/logic/synthesis.log -p "read_liberty -lib $(LIBERTY_TT); read_slang $<; synth -top sequencer -flatten; \
+	  dfflibmap -liberty $(LIBERTY_TT); abc -liberty $(LIBERTY_TT); \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/CLK; clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A; opt_clean -purge; check -assert; stat -liberty $(LIBERTY_TT); write_json $@"
+
+build/logic/sequencer.spice: build/logic/sequencer.json logic/netlist.py
+	python3 -m logic.netlist $< $(CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# the stock OpenROAD flow on the sequencer, every output under build/flow
+FLOW_WORK := $(CURDIR)/build/flow
+flow: build/flow/results/sky130hd/sequencer/base/6_final.odb
+
+build/flow/results/sky130hd/sequencer/base/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=2 \
+	  >$(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
 
 # the committed layout pictures in doc/, remade from the built GDS
 pictures: layout
