@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := bias we_buffer commutator tia_amp gain_ladder
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit layout pictures signoff multiplier-offset
+.PHONY: demo test unit layout pictures signoff multiplier-offset datasheet
 
 demo:
 	signoff sim $(CONFIG) function --corner typical
@@ -32,3 +32,10 @@ test: unit signoff
 # block sweep, outside CI
 multiplier-offset:
 	python3 -m measure.multiplier_offset
+
+# the datasheet's plots and tables from a sign-off run, such as
+# make datasheet BUILD=build/signoff RUN="the CI run on commit 0bfbd4b"
+BUILD ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=\"...\""; exit 1; }
+	python3 -m doc.plots $(BUILD) --run "$(RUN)"

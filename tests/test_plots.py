@@ -1,0 +1,202 @@
+import numpy as np
+import pytest
+
+from doc import plots
+
+HEADER = "row,where,value,unit,netlist\n"
+EXTRACTED_CELLS = "* tia_amp, extracted by Magic\n.subckt tia_amp A B\n.ends\n"
+SCHEMATIC_CELLS = "* integrator\n.subckt integrator A B\n.ends\n"
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_values_are_read_with_their_where(tmp_path):
+    path = write(tmp_path / "values.csv", HEADER + "gain,typical sample 2,0.5,%,schematic\n")
+    value, = plots.read_values(path)
+    assert (value.row, value.where, value.value, value.unit) == ("gain", "typical sample 2", 0.5, "%")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    HEADER,
+    "row,where,value,unit\ngain,typical,0.5,%\n",
+    HEADER + "gain,typical,0.5x,%,schematic\n",
+    HEADER + "gain,typical,nan,%,schematic\n",
+    HEADER + "gain,typical,0.5,%\n",
+])
+def test_garbled_values_fail(tmp_path, text):
+    with pytest.raises(ValueError):
+        plots.read_values(write(tmp_path / "values.csv", text))
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plots.read_values(tmp_path / "values.csv")
+
+
+def test_printed_figures(tmp_path):
+    path = write(tmp_path / "command.log", "settling check of 2 points\ngain_code = 13\noffset_code = 16\n")
+    assert plots.printed(path, "offset_code", "gain_code") == [16, 13]
+    with pytest.raises(ValueError):
+        plots.printed(path, "ripple_mv")
+    with pytest.raises(ValueError):
+        plots.printed(write(tmp_path / "twice.log", "gain_code = 13\ngain_code = 14\n"), "gain_code")
+    with pytest.raises(ValueError):
+        plots.printed(write(tmp_path / "garbled.log", "gain_code = 1.3.1\n"), "gain_code")
+
+
+def test_status_of_each_row(tmp_path):
+    table = "| Row | Limit | Status |\n|---|---|---|\n| Noise | at most 3 | missed on the schematic (stretch) |\n"
+    status = plots.read_status(write(tmp_path / "table.md", table))
+    assert plots.status_word(status["Noise"]) == "missed (stretch)"
+    assert plots.status_word("measured on the schematic (stretch)") == "reported"
+    with pytest.raises(ValueError):
+        plots.status_word("passed")
+    with pytest.raises(ValueError):
+        plots.read_status(write(tmp_path / "bare.md", table.replace("Status", "State")))
+
+
+def test_run_folders_and_conditions():
+    assert plots.folder_of("fast_hot cdl=1e-08 rs=2000") == "fast_hot_cdl_1e-08_rs_2000"
+    assert plots.folder_of("typical sample 6") == "typical_sample_6"
+    assert plots.conditions_text(["typical rs=500", "typical rs=2000", "slow_cold rs=500"]) == \
+        "typical, slow_cold; rs 500 and 2000 ohm"
+    assert plots.conditions_text(["typical sample 1", "typical sample 2"]) == "2 mismatch samples at typical"
+    with pytest.raises(ValueError):
+        plots.conditions_text(["typical vdd=1.8"])
+
+
+def test_spread_in_either_order():
+    values = [plots.Value("offset", where, figure, "nA", "schematic")
+              for where, figure in (("typical", 26.0), ("slow_cold", 39.0), ("fast_hot", 32.0))]
+    assert plots.spread(values) == ("26", "26", "39")
+    assert plots.spread(values[::-1]) == ("26", "26", "39")
+    lone = [plots.Value("powerdown_current", "fast_hot", 1.24, "nA", "schematic")]
+    assert plots.spread(lone, {"max": 100}) == ("", "", "1.24")
+
+
+def test_netlist_of_the_cells(tmp_path):
+    assert plots.netlist_of(write(tmp_path / "a" / "cells.spice", EXTRACTED_CELLS).parent) == "extracted"
+    assert plots.netlist_of(write(tmp_path / "b" / "cells.spice", SCHEMATIC_CELLS).parent) == "schematic"
+    both = write(tmp_path / "c" / "cells.spice", EXTRACTED_CELLS + SCHEMATIC_CELLS)
+    assert plots.netlist_of(both.parent) == "partly extracted"
+    with pytest.raises(FileNotFoundError):
+        plots.netlist_of(tmp_path / "d")
+    with pytest.raises(ValueError):
+        plots.netlist_of(write(tmp_path / "e" / "cells.spice", "* nothing\n").parent)
+
+
+def capture(path, level):
+    time = np.arange(0, 41e-6, 1e-7)
+    np.savetxt(path, np.column_stack([time, np.full_like(time, level), np.full_like(time, 0.5)]))
+
+
+def transfer_folder(folder, at_trim):
+    folder.mkdir()
+    write(folder / "command.log", "gain_code = 13\noffset_code = 15\n")
+    for current in plots.LINEARITY_CURRENTS:
+        micro = round(current * 1e6)
+        level = 0.1 + 40e3 * current
+        capture(folder / f"corner_{micro}u.txt", level + (0.5 if at_trim else 0))
+        capture(folder / f"trim_13_15_{micro}u.txt", level + (0 if at_trim else 0.5))
+        capture(folder / f"trim_12_16_{micro}u.txt", level + 0.5)
+    return folder
+
+
+def test_transfer_at_the_trim_takes_its_end_points(tmp_path):
+    folder = transfer_folder(tmp_path / "typical", at_trim=True)
+    for micro in (10, 15, 20, 25):
+        capture(folder / f"corner_{micro}u.txt", 0.1 + 40e3 * micro * 1e-6)
+    (folder / "corner_5u.txt").unlink()
+    (folder / "corner_30u.txt").unlink()
+    codes, points = plots.transfer_points(folder, {"vdd": 1.8, "temp": 27})
+    assert codes == (13, 15)
+    assert points[:, 1] == pytest.approx(0.1 + 40e3 * points[:, 0], abs=1e-9)
+
+
+def test_transfer_at_a_corner_takes_the_second_run(tmp_path):
+    folder = transfer_folder(tmp_path / "slow_cold", at_trim=False)
+    capture(folder / "corner_30u_again.txt", 1.25)
+    _, points = plots.transfer_points(folder, {"vdd": 1.62, "temp": -10})
+    assert points[-1, 1] == pytest.approx(1.25)
+    assert points[0, 1] == pytest.approx(0.3)
+    (folder / "corner_15u.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        plots.transfer_points(folder, {"vdd": 1.62, "temp": -10})
+
+
+def test_wakeup_record_must_hold_the_declared_columns(tmp_path):
+    path = tmp_path / "wakeup.txt"
+    np.savetxt(path, np.ones((4, 3)))
+    assert set(plots.read_wakeup(path)) == {"time", "vout", "summing"}
+    with pytest.raises(ValueError):
+        plots.read_wakeup(path, plots.WAKEUP_COLUMNS + ("hold", "ready"))
+    np.savetxt(path, np.ones((4, 5)))
+    record = plots.read_wakeup(path, plots.WAKEUP_COLUMNS + ("hold", "ready"))
+    assert record["ready"] == pytest.approx(np.ones(4))
+
+
+def test_noise_parts_must_add_up(tmp_path):
+    log = "front end at baseband: 3.000 nA rms\ncorrelator and integrator: 4.000 nA rms\ninput_noise_na = {}\n"
+    write(tmp_path / "concorr" / "spec" / "noise" / "typical" / "post.log", log.format(5.0))
+    table = "\n".join(plots.noise_parts(tmp_path, "a run"))
+    assert "Front end at baseband\n     - 3\n     - 36" in table
+    write(tmp_path / "concorr" / "spec" / "noise" / "typical" / "post.log", log.format(7.0))
+    with pytest.raises(ValueError):
+        plots.noise_parts(tmp_path, "a run")
+
+
+def test_device_footprint_of_a_known_block(tmp_path):
+    netlist = write(tmp_path / "block.spice", ".subckt block A B\n"
+                    "xm A B B B sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 m=3 mult=3 ; three units\n"
+                    "xr A B VSS sky130_fd_pr__res_high_po w=0.35 l=10\n"
+                    "xc A B sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n.ends\n")
+    assert plots.device_footprint(netlist) == pytest.approx(2.5 * 2 * 3 + 1.75 * 14 + 100)
+    write(netlist, ".subckt block A B\nxm A B B B sky130_fd_pr__nfet_01v8 l=1\n.ends\n")
+    with pytest.raises(ValueError):
+        plots.device_footprint(netlist)
+
+
+def small_build(tmp_path, limits, values):
+    spec = tmp_path / "concorr" / "spec"
+    write(spec / "values.csv", HEADER + values)
+    rows = "".join(f"| {row['about']} | not measured |\n" for row in limits["spec"])
+    write(spec / "table.md", "| Row | Status |\n|---|---|\n" + rows)
+    for corner in ("typical", "slow_cold"):
+        write(spec / "function" / corner / "cells.spice", EXTRACTED_CELLS + SCHEMATIC_CELLS)
+        write(spec / "function" / corner / "post.log", "ripple_mv = 111.8\nintercept_v = 0.1006\n")
+    return tmp_path
+
+
+def test_characteristics_of_a_small_run(tmp_path):
+    limits = plots.read_limits()
+    build = small_build(tmp_path, limits, "function_typical,typical,39.64,mV/uA,schematic\n")
+    table, unmet = plots.characteristics(build, "a run", limits)
+    text = "\n".join(table)
+    assert "   * - Gain from 5 and 20 uA, default codes, typical\n     - typical\n     -\n     - 39.64" in text
+    assert "     - partly extracted" in text
+    assert "Output ripple" in text and "111.8" in text
+    assert "Model against transistors" in "\n".join(unmet)
+
+
+def test_characteristics_fail_on_a_stray_or_unlisted_row(tmp_path):
+    limits = plots.read_limits()
+    build = small_build(tmp_path, limits, "unknown_row,typical,1,V,schematic\n")
+    with pytest.raises(ValueError):
+        plots.characteristics(build, "a run", limits)
+    build = small_build(tmp_path, limits, "function_typical,typical,39.64,mV/uA,schematic\n")
+    table = build / "concorr" / "spec" / "table.md"
+    table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(ValueError):
+        plots.characteristics(build, "a run", limits)
+
+
+def test_a_row_whose_run_folder_is_missing_fails(tmp_path):
+    limits = plots.read_limits()
+    build = small_build(tmp_path, limits, "tia_swing,fast_hot,0.3,V,schematic\n")
+    with pytest.raises(FileNotFoundError):
+        plots.characteristics(build, "a run", limits)
