@@ -1,10 +1,11 @@
 * function: period-mean output at 5, 20 and 30 uA, default codes
-.include netlist/concorr.spice
+.include netlist/readout.spice
 .include benches/sensor.spice
 
 .param isig=5u rs=1k cdl=20n gain_code=12 offs_code=16
 ven en_source 0 {vdd}
 .include benches/pins.spice
+.include benches/settled.spice
 
 * start the integrator near its predicted output, so a short hold settles it
 .ic v(VOUT)={0.1+40k*isig} v(xchip.P)=0.5

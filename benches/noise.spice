@@ -1,10 +1,11 @@
 * noise: .noise in the two held phases, for the input-referred noise estimate
-.include netlist/concorr.spice
+.include netlist/readout.spice
 .include benches/sensor.spice
 
 .param isig=20u rs=1k cdl=20n gain_code=12 offs_code=16
 ven en_source 0 {vdd}
 .include benches/pins.spice
+.include benches/settled.spice
 .param ref_level={vdd}
 
 * .noise needs an input source with an ac value; the figures are referred to the input afterwards

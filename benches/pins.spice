@@ -1,7 +1,8 @@
 * bench pins of the concorr channel
 * Sources and loads follow the bench conditions of the architecture. The deck sets vdd, isig, rs,
-* cdl, gain_code, offs_code and the EN source (ven), and reads VDD current from vdd alone: the bias
-* current, the references and the codes come from pins, which the figures exclude.
+* cdl, gain_code, offs_code and the EN source (ven), places the channel after these pins, settled or
+* the whole macro, and reads VDD current from vdd alone: the bias current, the references and the
+* codes come from pins, which the figures exclude.
 
 * supplies
 vdd VDD 0 {vdd}
@@ -43,10 +44,6 @@ roffs1 offs1_source OFFS1 1k
 roffs2 offs2_source OFFS2 1k
 roffs3 offs3_source OFFS3 1k
 roffs4 offs4_source OFFS4 1k
-
-* channel
-xchip VDD VSS IBIAS VMID VWE REF EN GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 OFFS0 OFFS1 OFFS2 OFFS3 OFFS4
-+ WE RE CE VOUT concorr
 
 * cell, with an ammeter at WE
 vsensor WE cell_we 0

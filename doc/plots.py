@@ -19,7 +19,7 @@ from measure.loop import phase_margin, tian_loop_gain
 from measure.signal import period_mean, running_period_mean
 from trim.codes import TARGET_GAIN, TARGET_INTERCEPT
 from trim.transfer import LINEARITY_CURRENTS, TRIM_SUPPLY, TRIM_TEMPERATURE
-from trim.wakeup import ENABLE_TIME, TOLERANCE
+from trim.wakeup import AWAKE, FIRST_RISE, TOLERANCE
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "concorr.limits.toml"
@@ -33,9 +33,8 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 CONTRIBUTION = re.compile(r"^([a-z ]+): (\S+) nA rms$")
 
-# columns of the wakeup bench's record, in the order that its wrdata writes them; a record with
-# HOLD and READY adds "hold" and "ready" here, and the plot then draws them
-WAKEUP_COLUMNS = ("time", "vout", "summing")
+# columns of the wakeup bench's record, in the order that its wrdata writes them
+WAKEUP_COLUMNS = ("time", "vout", "summing", "hold", "ready", "out", "vmid", "vddl", "reset")
 
 # figures whose source is no transistor netlist, by bench
 ORIGIN = {
@@ -572,7 +571,9 @@ def plot_wakeup(build, run, path, columns=WAKEUP_COLUMNS):
     highest = max(setting(value.where, "rs") for value in runs)
     for value in runs:
         record = read_wakeup(run_folder(spec_folder, "wakeup", value.where) / "wakeup.txt", columns)
-        time = record["time"] - ENABLE_TIME
+        first = (record["time"] >= FIRST_RISE) & (record["time"] <= FIRST_RISE + AWAKE)
+        record = {name: column[first] for name, column in record.items()}
+        time = record["time"] - FIRST_RISE
         if value is worst:
             axes[0].plot(time * 1e6, record["vout"], color="0.8", linewidth=0.5, label=f"VOUT, {value.where}")
             final = running_period_mean(time, record["vout"])[1][-1]

@@ -85,21 +85,24 @@ class Channel:
         slope, intercept = np.polyfit(currents, values, 1)
         return intercept + slope * current
 
-    def deck(self, points, supply, temperature, enable, extra=()):
+    def deck(self, points, supply, temperature, enable, extra=(), probes=(), macro=False):
         first = points[0]
+        summing = "v(xchip.xreadout.P)" if macro else "v(xchip.P)"
+        tops = ["readout", "concorr"] if macro else ["readout"]
         lines = [
             "* concorr channel captures",
             f".include {self.header}",
             f".include {self.netlist}",
             f".temp {temperature:g}",
             f".param vdd={supply:g}",
-            f".include {ROOT}/netlist/concorr.spice",
+            *(f".include {ROOT}/netlist/{top}.spice" for top in tops),
             f".include {ROOT}/benches/sensor.spice",
             f".param isig={first.current:g} rs={self.rs:g} cdl={self.cdl:g}",
             f".param gain_code={first.gain_code} offs_code={first.offset_code} start={first.start:g}",
             f".param summing={self.summing(first.current):.6g}",
             enable,
             f".include {ROOT}/benches/pins.spice",
+            f".include {ROOT}/benches/{'macro' if macro else 'settled'}.spice",
             TRANSIENT_OPTIONS,
             *extra,
             ".control",
@@ -114,18 +117,21 @@ class Channel:
                 f"alterparam summing={self.summing(point.current):.6g}",
                 "reset",
                 f"tran 100n {point.hold:.4g}",
-                f"wrdata {point.name}.txt v(VOUT) v(xchip.P)",
+                f"wrdata {point.name}.txt {' '.join(['v(VOUT)', summing, *probes])}",
             ]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def run(self, points, supply, temperature, enable="ven en_source 0 {vdd}", extra=()):
-        """Runs the points in one ngspice session and returns the capture paths."""
+    def run(self, points, supply, temperature, enable="ven en_source 0 {vdd}", extra=(), probes=(),
+            macro=False):
+        """Runs the points in one ngspice session and returns the capture paths. Records hold time,
+        VOUT and P, then the probes. The settled readout has HOLD low; macro runs the whole macro
+        with its wake sequencer."""
         self.runs += 1
         name = f"channel_{self.runs}"
         deck = self.folder / f"{name}.spice"
         log = self.folder / f"{name}.log"
-        deck.write_text(self.deck(points, supply, temperature, enable, extra))
+        deck.write_text(self.deck(points, supply, temperature, enable, extra, probes, macro))
         result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
                                 stdout=subprocess.DEVNULL)
         text = log.read_text(errors="replace") if log.is_file() else ""

@@ -79,3 +79,18 @@ def settling_time(time, value, final, tolerance, start=0.0):
     if last_outside.size == 0:
         return time[after][0] - start
     return time[last_outside[-1] + 1] - start
+
+
+def first_crossing(time, value, level, start=0.0, rising=True):
+    """First time at or after start at which value crosses level in the given direction,
+    interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    sign = 1.0 if rising else -1.0
+    above = sign * (value - level) > 0
+    for index in np.nonzero(~above[:-1] & above[1:] & (time[1:] >= start))[0]:
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        crossing = time[index] + share * (time[index + 1] - time[index])
+        if crossing >= start:
+            return crossing
+    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g} s")

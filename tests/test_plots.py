@@ -131,13 +131,14 @@ def test_transfer_at_a_corner_takes_the_second_run(tmp_path):
 
 def test_wakeup_record_must_hold_the_declared_columns(tmp_path):
     path = tmp_path / "wakeup.txt"
+    columns = len(plots.WAKEUP_COLUMNS)
+    np.savetxt(path, np.arange(4 * columns).reshape(4, columns))
+    record = plots.read_wakeup(path)
+    assert set(record) == set(plots.WAKEUP_COLUMNS)
+    assert record["ready"] == pytest.approx(np.arange(4) * columns + plots.WAKEUP_COLUMNS.index("ready"))
     np.savetxt(path, np.ones((4, 3)))
-    assert set(plots.read_wakeup(path)) == {"time", "vout", "summing"}
     with pytest.raises(ValueError):
-        plots.read_wakeup(path, plots.WAKEUP_COLUMNS + ("hold", "ready"))
-    np.savetxt(path, np.ones((4, 5)))
-    record = plots.read_wakeup(path, plots.WAKEUP_COLUMNS + ("hold", "ready"))
-    assert record["ready"] == pytest.approx(np.ones(4))
+        plots.read_wakeup(path)
 
 
 def test_noise_parts_must_add_up(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.signal import (endpoint_line, least_squares_deviation, period_mean,
+from measure.signal import (endpoint_line, first_crossing, least_squares_deviation, period_mean,
                             running_period_mean, settling_residual, settling_time)
 
 PERIOD = 10e-6
@@ -102,3 +102,14 @@ def test_settling_residual_with_an_unsuitable_lag_fails():
         settling_residual(time, value, 60e-6, 0.0)
     with pytest.raises(ValueError):
         settling_residual(time, value, 60e-6, 250e-6)
+
+
+def test_first_crossing_interpolates_each_direction():
+    time = np.linspace(0, 10e-6, 11)
+    ramp = np.concatenate((np.linspace(0, 1.8, 6), np.linspace(1.44, 0, 5)))
+    assert first_crossing(time, ramp, 0.9) == pytest.approx(2.5e-6)
+    assert first_crossing(time, ramp, 0.9, rising=False) == pytest.approx(7.5e-6)
+    with pytest.raises(ValueError):
+        first_crossing(time, ramp, 0.9, start=3e-6)
+    with pytest.raises(ValueError):
+        first_crossing(time, ramp, 2.0)

@@ -1,20 +1,52 @@
 import sys
 
+import numpy as np
+
 from measure.channel import Channel, Point
 from measure.data import read_columns
-from measure.signal import running_period_mean, settling_time
+from measure.signal import first_crossing, period_mean, running_period_mean, settling_time
 from trim.codes import HIGH_CURRENT, TARGET_GAIN, TARGET_INTERCEPT
 from trim.transfer import corner, trim_channel
 
-ENABLE_TIME = 20e-6
 TOLERANCE = 0.005
 
-# the record runs 0.2 ms past the 1 ms row, so a wake-up near the limit still has a settled final value
-RECORD = 1.2e-3
+# EN rises from a discharged VDDL, then drops for a short time, so that it rises again from a
+# partly discharged VDDL with the cell partly relaxed
+FIRST_RISE = 20e-6
+AWAKE = 1.0e-3
+ASLEEP = 10e-6
+SECOND_RISE = FIRST_RISE + AWAKE + ASLEEP
 
-# a clipped or wrong final level must fail, because a flat clipped output settles early
+# each wake-up is read against the period mean at its own end, 1 ms after EN, when VOUT has been
+# within the tolerance for some 300 us; a clipped or wrong final level must fail, because a flat
+# clipped output settles early
 FINAL_WINDOW = 0.05
 EXPECTED_FINAL = TARGET_INTERCEPT + TARGET_GAIN * HIGH_CURRENT
+
+PROBES = ["v(xchip.HOLD)", "v(READY)", "v(xchip.xreadout.OUT)", "v(VMID)", "v(xchip.VDDL)",
+          "v(xchip.RESET_B)"]
+
+
+def wake(time, vout, hold, ready, swing, supply, rise, end):
+    """Figures of one wake-up from EN rising at rise until end."""
+    inside = (time >= rise) & (time <= end)
+    time, vout, hold, ready, swing = time[inside], vout[inside], hold[inside], ready[inside], swing[inside]
+    ends, means = running_period_mean(time, vout)
+    final = means[-1]
+    if abs(final - EXPECTED_FINAL) > FINAL_WINDOW:
+        raise RuntimeError(f"final VOUT {final:.4f} V after EN at {rise * 1e6:g} us is not within "
+                           f"{FINAL_WINDOW:g} V of {EXPECTED_FINAL:g} V")
+    released = first_crossing(time, hold, supply / 2, start=rise, rising=False)
+    ready_at = first_crossing(time, ready, supply / 2, start=rise)
+    after = time >= released
+    return {
+        "wake_us": settling_time(ends, means, final, TOLERANCE, start=rise) * 1e6,
+        "hold_us": (released - rise) * 1e6,
+        "ready_us": (ready_at - rise) * 1e6,
+        "ready_error_pct": abs(period_mean(time, vout, end=ready_at) - final) / final * 100,
+        "tia_swing_after_hold_v": float(np.max(swing[after])),
+        "final_v": final,
+    }
 
 
 def main():
@@ -22,22 +54,32 @@ def main():
     trim, _ = trim_channel(channel)
     supply, temperature = corner()
 
-    # EN is low through the operating point, so the floated cell relaxes to zero
-    enable = f"ven en_source 0 pwl(0 0 {ENABLE_TIME:g} 0 {ENABLE_TIME + 2e-9:g} {{vdd}})"
-    point = Point("wakeup", HIGH_CURRENT, trim.gain_code, trim.offset_code,
-                  ENABLE_TIME + RECORD, EXPECTED_FINAL)
-    path, = channel.run([point], supply, temperature, enable=enable)
+    # EN is low through the operating point, so VDDL is discharged and the floated cell relaxed
+    fall = FIRST_RISE + AWAKE
+    enable = (f"ven en_source 0 pwl(0 0 {FIRST_RISE:g} 0 {FIRST_RISE + 2e-9:g} {{vdd}} "
+              f"{fall:g} {{vdd}} {fall + 2e-9:g} 0 {SECOND_RISE:g} 0 {SECOND_RISE + 2e-9:g} {{vdd}})")
+    record = SECOND_RISE + AWAKE
+    point = Point("wakeup", HIGH_CURRENT, trim.gain_code, trim.offset_code, record, EXPECTED_FINAL)
+    path, = channel.run([point], supply, temperature, enable=enable, probes=PROBES, macro=True)
+    time, vout, _, hold, ready, out, vmid, vddl, reset = read_columns(path, 3 + len(PROBES)).T
 
-    columns = read_columns(path, 3)
-    ends, means = running_period_mean(columns[:, 0], columns[:, 1])
-    final = means[-1]
-    print(f"final period-mean VOUT {final:.4f} V with codes {trim.gain_code} and {trim.offset_code}")
-    if abs(final - EXPECTED_FINAL) > FINAL_WINDOW:
-        print(f"error: final VOUT {final:.4f} V is not within {FINAL_WINDOW:g} V of "
-              f"{EXPECTED_FINAL:g} V", file=sys.stderr)
+    asleep = (time > fall + 1e-6) & (time < SECOND_RISE)
+    if not np.any(asleep):
+        raise RuntimeError("the record holds no sample while EN is low")
+    print(f"codes {trim.gain_code} and {trim.offset_code}; VDDL falls to {vddl[asleep].min():.3f} V "
+          f"while EN is low for {ASLEEP * 1e6:g} us")
+    wakes = [wake(time, vout, hold, ready, np.abs(out - vmid), supply, rise, end)
+             for rise, end in ((FIRST_RISE, fall), (SECOND_RISE, record))]
+    for name, figures in zip(("discharged", "partly discharged"), wakes):
+        print(f"from a {name} VDDL: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
+
+    # the worst of the two wake-ups is the figure
+    for key in ("wake_us", "ready_us", "ready_error_pct", "tia_swing_after_hold_v"):
+        print(f"{key} = {max(figures[key] for figures in wakes):.4g}")
+    print(f"hold_us = {min(figures['hold_us'] for figures in wakes):.4g}")
+    if any(figures["ready_error_pct"] > TOLERANCE * 100 for figures in wakes):
+        print(f"error: READY rose before VOUT was within {TOLERANCE * 100:g} % of final", file=sys.stderr)
         sys.exit(1)
-    wake = settling_time(ends, means, final, TOLERANCE, start=ENABLE_TIME)
-    print(f"wake_us = {wake * 1e6:.2f}")
 
 
 if __name__ == "__main__":
