@@ -3,13 +3,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := bias we_buffer commutator tia_amp gain_ladder
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit layout pictures signoff multiplier-offset
+.PHONY: demo test unit layout pictures signoff multiplier-offset model
 
 demo:
 	signoff sim $(CONFIG) function --corner typical
 
 unit:
 	python3 -m pytest -q tests
+
+# the Verilog-A model, which the model benches load with pre_osdi
+model: build/model/concorr.osdi
+
+build/model/concorr.osdi: model/concorr.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # each script draws its block from the kit's generators and writes build/layout/BLOCK.gds
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -1,0 +1,36 @@
+* model_multiplier: current drawn out of P against TAP above VMID, quad held in each phase
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vmid vmid_source 0 0.9
+rmid vmid_source VMID 50
+vtap TAP 0 0.9
+ven ENABLE 0 {vdd}
+venb ENABLE_B 0 0
+
+* bias lines from bench sources, 10 Mohm across each
+imultn 0 BIAS_MULT_N 10u
+rmultn BIAS_MULT_N 0 10meg
+imultp BIAS_MULT_P 0 10u
+rmultp BIAS_MULT_P VDD 10meg
+
+* the integrator holds P at vp, 5/9 of VMID
+vp P 0 0.5
+* phase a with phase=1, M high: the TAP side draws out of P
+.param phase=1
+vm M 0 {vdd*phase}
+vmb MB 0 {vdd*(1-phase)}
+xmultiplier VDD VSS VMID TAP P M MB BIAS_MULT_N BIAS_MULT_P ENABLE ENABLE_B multiplier
+
+.control
+set wr_singlescale
+dc vtap 0.9 1.3 0.01
+let drawn = -i(vp)
+wrdata multiplier_a.txt drawn
+alterparam phase=0
+reset
+dc vtap 0.9 1.3 0.01
+let drawn = -i(vp)
+wrdata multiplier_b.txt drawn
+.endc
+.end

@@ -1,0 +1,91 @@
+import os
+import sys
+
+from measure.channel import Channel, Point
+from measure.data import run_folder
+from model.blocks import Blocks
+from model.evaluate import PARAMETERS, Case, outputs, trims
+from trim.transfer import corner, hold_for, initial_output, settled
+
+AGREEMENT_CURRENTS = (5e-6, 15e-6, 30e-6)
+SPAN = 1.0
+
+# tau_f before the front end has run at the predicted code, the architecture's typical figure
+FIRST_TAU_F = 119e-9
+
+# the transistors start from the model's prediction, which is taken to be within 10 mV
+START_ERROR = (0.0, 0.01)
+
+
+def parameters(ladder, multiplier, integrator, dac, front_end=None):
+    """The model's parameters from the block measurements. The offset at VOUT gathers the op-amp's
+    own offset, the current drawn out of P at zero signal and the DAC's current at the centre code."""
+    drawn = front_end["front_end_current"] if front_end else multiplier["standing_current"]
+    values = {**ladder, "reff": multiplier["reff"], "compression": multiplier["compression"],
+              "tau_f": front_end["tau_f"] if front_end else FIRST_TAU_F,
+              "offset": integrator["integrator_offset"] + integrator["r3"] * (drawn - dac["dac_zero_current"]),
+              "dac_step": dac["dac_step"]}
+    values.update({name: integrator[name] for name in
+                   ("r3", "intercept_ratio", "tau", "vout_floor", "vout_headroom")})
+    return values
+
+
+def derive(blocks, folder, supply, log=print):
+    """Block parameters, then tau_f from the front end at the gain code that the model predicts;
+    the front end runs once more if tau_f moves the predicted code."""
+    ladder, multiplier = blocks.ladder(), blocks.multiplier()
+    integrator, dac = blocks.integrator(), blocks.offset_dac()
+    values = parameters(ladder, multiplier, integrator, dac)
+    trim, = trims(folder, [values], supply, "model_trim_first")
+    front_end = None
+    for attempt in range(2):
+        front_end = blocks.front_end(trim.gain_code)
+        values = parameters(ladder, multiplier, integrator, dac, front_end)
+        previous = trim.gain_code
+        trim, = trims(folder, [values], supply, f"model_trim_{attempt}")
+        log(f"front end at gain code {previous}: tau_f "
+            + ", ".join(f"{tau * 1e9:.1f}" for tau in front_end["tau_f_each"])
+            + f" ns at 5, 15 and 30 uA; {values['tau_f'] * 1e9:.2f} ns from the slope")
+        if trim.gain_code == previous:
+            break
+    else:
+        log(f"note: the predicted gain code moved from {previous} to {trim.gain_code} after two front-end runs")
+    details = {"standing_current_na": multiplier["standing_current"] * 1e9,
+               "front_end_current_na": front_end["front_end_current"] * 1e9,
+               "tap_offset_uv": front_end["tap_offset"] * 1e6,
+               "integrator_offset_mv": integrator["integrator_offset"] * 1e3,
+               "dac_zero_current_na": dac["dac_zero_current"] * 1e9}
+    return values, trim, details
+
+
+def main():
+    supply, temperature = corner()
+    folder = run_folder()
+    blocks = Blocks(folder, os.environ["SIGNOFF_HEADER"], [os.environ["SIGNOFF_NETLIST"]], supply, temperature)
+    values, trim, details = derive(blocks, folder, supply)
+    gain_code, offset_code = trim.gain_code, trim.offset_code
+    for flag in trim.flags():
+        print(f"note: {flag}", file=sys.stderr)
+
+    cases = [Case(0, gain_code, offset_code, current) for current in AGREEMENT_CURRENTS]
+    model = outputs(folder, [values], cases, supply, "model_agreement")
+
+    channel = Channel(folder)
+    points = [Point(f"agreement_{round(current * 1e6)}u", current, gain_code, offset_code,
+                    hold_for(start, START_ERROR), initial_output(start))
+              for current, start in zip(AGREEMENT_CURRENTS, model)]
+    transistors = [mean for _, mean in settled(channel, points, supply, temperature)]
+
+    differences = [abs(a - b) for a, b in zip(model, transistors)]
+    for current, a, b in zip(AGREEMENT_CURRENTS, model, transistors):
+        print(f"{current * 1e6:g} uA: model {a:.5f} V, transistors {b:.5f} V, difference {(a - b) * 1e3:+.2f} mV")
+    figures = {"agreement_pct_span": max(differences) / SPAN * 100, "gain_code": gain_code,
+               "offset_code": offset_code}
+    figures.update({name: values[name] for name in PARAMETERS})
+    figures.update(details)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
