@@ -47,7 +47,7 @@ FLOW_WORK := $(CURDIR)/build/flow
 flow: build/flow/results/sky130hd/sequencer/base/6_final.odb
 
 build/flow/results/sky130hd/sequencer/base/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc
-	mkdir -p $(FLOW_WORK)
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=2 \
 	  >$(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
 

@@ -209,3 +209,13 @@ First capture restarted and still unsettled (transfer, typical)
    near the ripple's low point, 2.14% of the signal below the mean. A 30 uA point started 25 mV
    high, and its rerun from the extrapolated final value was still 5 mV away after 100 us. The
    start is now the mean less that share, scaled by T/tau of the corner.
+
+REF's edge too slow for the clock tree (flow)
+   The first flow run constrained REF with the benches' 2 ns edges, and the clock tree's first
+   buffer reported a slew of 2.00 ns against the kit's 1.5 ns limit, one violation that no repair
+   can reach at an input port. REF's edges at the pin are now constrained to 1 ns.
+
+Sequencer outputs read as unknown (logic_bench)
+   The first cut named the bench's event nodes hold and ready beside the analog HOLD and READY.
+   ngspice folds case, so each pair was one node driven twice, and the bridges read the sequencer's
+   outputs as unknown or stale. The event nodes now have names of their own.

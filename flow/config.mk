@@ -2,9 +2,11 @@
 export DESIGN_NAME = sequencer
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_CONFIG_HOME)/../rtl/sequencer.sv
+# paths from this file's folder, since the flow runs in its own
+PROJECT := $(realpath $(dir $(DESIGN_CONFIG))/..)
+export VERILOG_FILES = $(PROJECT)/rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $(FLOW_CONFIG_HOME)/constraint.sdc
+export SDC_FILE = $(PROJECT)/flow/constraint.sdc
 
 # the flow repairs every corner it is given, with the kit's slow and fast Liberty
 export CORNERS = slow fast

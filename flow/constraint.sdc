@@ -8,7 +8,8 @@ set_timing_derate -late 1.05
 
 # reset_b comes from wake_reset, asynchronous to REF, through the synchroniser
 set_false_path -from [get_ports reset_b]
-set_input_transition 2 [get_ports clock]
+# REF's edges at the pin must stay within the 1.5 ns limit of the clock tree's first buffer
+set_input_transition 1 [get_ports clock]
 
 # hold and ready drive clock_gen and the READY pin on REF's own edges
 set_output_delay [expr $period * 0.2] -clock REF [all_outputs]

@@ -79,6 +79,7 @@ signoff/pending, which the test command prints.
 | Command | What it does |
 |---|---|
 | `make demo` | runs the channel at the typical corner and prints its transfer (VOUT at 5, 20 and 30 uA, gain, intercept, active power, TIA swing, ripple) |
+| `make flow` | runs the wake sequencer through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate, into build/flow, whose reports the logic_flow bench reads |
 | `make layout` | builds build/layout/BLOCK.gds of the five drawn blocks from their scripts |
 | `make pictures` | remakes the layout pictures doc/layout_BLOCK.png from the built GDS |
 | `make test` | runs the unit tests, builds the layout, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
