@@ -3,13 +3,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := bias we_buffer commutator tia_amp gain_ladder
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit layout pictures signoff multiplier-offset datasheet logic flow
+.PHONY: demo test unit layout pictures signoff multiplier-offset datasheet logic flow model linearity
 
 demo:
 	signoff sim $(CONFIG) function --corner typical
 
 unit:
 	python3 -m pytest -q tests
+
+# the Verilog-A model, which the model benches load with pre_osdi
+model: build/model/concorr.osdi
+
+build/model/concorr.osdi: model/concorr.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # each script draws its block from the kit's generators and writes build/layout/BLOCK.gds
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -40,7 +47,7 @@ FLOW_WORK := $(CURDIR)/build/flow
 flow: build/flow/results/sky130hd/sequencer/base/6_final.odb
 
 build/flow/results/sky130hd/sequencer/base/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc
-	mkdir -p $(FLOW_WORK)
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=2 \
 	  >$(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
 
