@@ -9,7 +9,7 @@ vsum sum_source 0 0.9
 rsum sum_source S 50
 
 * reference and a settled hold (PARK low)
-vref ref_source 0 pulse(0 {vdd} 2.5u 2n 2n 4.998u 10u)
+vref ref_source 0 pulse(0 {vdd} 2.5u 1n 1n 4.999u 10u)
 rref ref_source REF 1k
 xclock VDDL 0 REF 0 0 0 0 0 0 0 0 0 0 0
 + PHI_S PHI_SB PHI_M PHI_MB M MB PARK PARK_B

@@ -24,7 +24,7 @@ imult_p BIAS_MULT_P 0 10u
 rmult_p BIAS_MULT_P VDD 10meg
 
 * reference as at the bench pins, high is phase a; ref_level holds a phase for op
-vref ref_source 0 dc {ref_level} pulse(0 {vdd} 1u 2n 2n 4.998u 10u)
+vref ref_source 0 dc {ref_level} pulse(0 {vdd} 1u 1n 1n 4.999u 10u)
 rref ref_source REF 1k
 
 * gain code bits

@@ -19,7 +19,7 @@ rwe vwe_source VWE 50
 
 * reference clock, high is phase A; ref_level holds a phase for .noise
 .param ref_level=0
-vref ref_source 0 dc {ref_level} pulse(0 {vdd} 1u 2n 2n 4.998u 10u)
+vref ref_source 0 dc {ref_level} pulse(0 {vdd} 1u 1n 1n 4.999u 10u)
 rref ref_source REF 1k
 ren en_source EN 1k
 
