@@ -1,0 +1,166 @@
+import numpy as np
+import pytest
+
+from model import blocks, evaluate, spice, trim_yield
+
+CODES = range(32)
+
+
+def ladder_resistances(unit=8.5e3, base=0.84, step=0.013):
+    taps = {code: unit * (base + step * code) for code in CODES}
+    strings = {code: unit * blocks.NOMINAL_STEP * blocks.STRING_UNITS for code in CODES}
+    return taps, strings
+
+
+def test_ladder_gives_its_line():
+    values = blocks.ladder(*ladder_resistances(unit=9e3, base=0.85, step=0.012))
+    assert values["ladder_unit"] == pytest.approx(9e3)
+    assert values["ladder_base"] == pytest.approx(0.85)
+    assert values["ladder_step"] == pytest.approx(0.012)
+
+
+def test_ladder_with_a_missing_or_falling_code_fails():
+    taps, strings = ladder_resistances()
+    with pytest.raises(ValueError):
+        blocks.ladder({code: taps[code] for code in range(31)}, strings)
+    taps[5], taps[6] = taps[6], taps[5]
+    with pytest.raises(ValueError):
+        blocks.ladder(taps, strings)
+
+
+def multiplier_sweep(reff=102e3, compression=0.05, standing=2e-9):
+    tap = np.arange(0, 0.41, 0.01)
+    signal = 2 / reff * tap * (1 - compression * tap)
+    return tap, standing + signal, standing - signal
+
+
+def test_multiplier_gives_reff_and_compression():
+    values = blocks.multiplier(*multiplier_sweep(reff=80e3, compression=0.05, standing=2e-9))
+    assert values["reff"] == pytest.approx(80e3, rel=1e-6)
+    assert values["compression"] == pytest.approx(0.05, rel=1e-6)
+    assert values["standing_current"] == pytest.approx(2e-9)
+
+
+def test_multiplier_with_swapped_phases_fails():
+    tap, drawn_a, drawn_b = multiplier_sweep()
+    with pytest.raises(ValueError):
+        blocks.multiplier(tap, drawn_b, drawn_a)
+    with pytest.raises(ValueError):
+        blocks.multiplier(tap[:3], drawn_a[:3], drawn_b[:3])
+
+
+def test_integrator_gives_r3_intercept_and_tau():
+    current = np.arange(-1e-6, 5e-6, 0.02e-6)
+    vout = np.clip(0.1 + 0.004 + 500e3 * current, 0.02, 1.75)
+    frequency = np.array([1e3, 2e3, 3e3])
+    tau = 60e-6
+    response = -500e3 / (1 + 1j * 2 * np.pi * frequency * tau)
+    values = blocks.integrator(current, vout, 0.104, 0.115111, 0.9, 1.0, frequency, response.real,
+                               response.imag, 1.8)
+    assert values["r3"] == pytest.approx(500e3, rel=1e-6)
+    assert values["intercept_ratio"] == pytest.approx(0.11111, rel=1e-4)
+    assert values["integrator_offset"] == pytest.approx(0.004, abs=1e-5)
+    assert values["tau"] == pytest.approx(tau)
+    assert values["vout_floor"] == pytest.approx(0.02)
+    assert values["vout_headroom"] == pytest.approx(0.05)
+
+
+def test_integrator_with_two_time_constants_fails():
+    current = np.arange(-1e-6, 5e-6, 0.02e-6)
+    vout = 0.1 + 500e3 * current
+    with pytest.raises(ValueError):
+        blocks.integrator(current, vout, 0.1, 0.111, 0.9, 1.0, [1e3, 3e3], [-1.0, -1.0], [-0.3, -0.3], 1.8)
+
+
+def test_offset_dac_gives_its_step_and_centre():
+    values = blocks.offset_dac({code: 8e-9 * (code - 16) + 1e-9 for code in CODES})
+    assert values["dac_step"] == pytest.approx(8e-9)
+    assert values["dac_zero_current"] == pytest.approx(1e-9)
+    with pytest.raises(ValueError):
+        blocks.offset_dac({code: -8e-9 * code for code in CODES})
+
+
+def first_order_record(tau_f, amplitude, offset=0.0, periods=4, period=10e-6):
+    """TAP of a first-order TIA, high in phase a, with M high in phase a."""
+    time = np.linspace(0, periods * period, periods * 10000 + 1)
+    phase = (time % period) < period / 2
+    tap = np.zeros_like(time)
+    for index in range(1, time.size):
+        target = amplitude if phase[index - 1] else 0.0
+        step = time[index] - time[index - 1]
+        tap[index] = target + (tap[index - 1] - target) * np.exp(-step / tau_f)
+    return time, 0.9 + tap + offset, np.full_like(time, 0.9), np.where(phase, 1.8, 0.0), np.full_like(time, 1e-9)
+
+
+def test_feedback_pole_from_correlated_records():
+    amplitudes, correlations, drawn = [], [], []
+    for amplitude in (0.05, 0.15, 0.3):
+        time, tap, vmid, phase, current = first_order_record(120e-9, amplitude, offset=1e-4)
+        correlation, mean = blocks.correlated(time, tap, vmid, phase, current, 0.9)
+        amplitudes.append(amplitude)
+        correlations.append(correlation)
+        drawn.append(mean)
+    values = blocks.feedback_pole(amplitudes, correlations, drawn)
+    assert values["tau_f"] == pytest.approx(120e-9, rel=0.02)
+    assert values["front_end_current"] == pytest.approx(1e-9)
+    assert abs(values["tap_offset"]) < 1e-6
+
+
+def test_correlation_with_m_inverted_fails():
+    amplitudes, correlations = [], []
+    for amplitude in (0.05, 0.15, 0.3):
+        time, tap, vmid, phase, current = first_order_record(120e-9, amplitude)
+        correlation, _ = blocks.correlated(time, tap, vmid, 1.8 - phase, current, 0.9)
+        amplitudes.append(amplitude)
+        correlations.append(correlation)
+    with pytest.raises(ValueError):
+        blocks.feedback_pole(amplitudes, correlations, [0, 0, 0])
+
+
+def test_printed_reads_values_and_fails_on_garbage():
+    assert spice.printed("tap_3 = 9.1e3\nnoise\n  string_3 = 1e4\n") == {"tap_3": 9.1e3, "string_3": 1e4}
+    with pytest.raises(ValueError):
+        spice.printed("tap_3 = 9.1e3\ntap_3 = 9.2e3\n")
+    with pytest.raises(ValueError):
+        spice.printed("tap_3 = nine\n")
+
+
+def test_code_bits_are_least_significant_first():
+    assert evaluate.bits(6) == ["low", "high", "high", "low", "low"]
+    with pytest.raises(ValueError):
+        evaluate.bits(32)
+
+
+def test_model_deck_needs_every_parameter():
+    values = {name: 1.0 for name in evaluate.PARAMETERS}
+    deck = evaluate.deck([values], [evaluate.Case(0, 12, 16, 5e-6)], 1.8)
+    assert any(line.startswith(".model channel_0 concorr_model") for line in deck)
+    del values["reff"]
+    with pytest.raises(ValueError):
+        evaluate.deck([values], [evaluate.Case(0, 12, 16, 5e-6)], 1.8)
+
+
+def test_mismatch_header_switches_the_kit_and_seeds_it():
+    header = "* typical\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n"
+    text = trim_yield.mismatch_header(header, 7)
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=7" in text
+    assert ".param MC_PR_SWITCH=0" in text
+    with pytest.raises(ValueError):
+        trim_yield.mismatch_header(text, 8)
+
+
+def test_draws_repeat_with_their_seed_and_keep_unmatched_parameters():
+    nominal = {name: 1.0 for name in evaluate.PARAMETERS}
+    spread = {name: 0.01 for name in trim_yield.MISMATCHED}
+    first, second = trim_yield.draws(nominal, spread, 50), trim_yield.draws(nominal, spread, 50)
+    assert first == second
+    assert all(draw["tau_f"] == 1.0 for draw in first)
+    assert np.std([draw["reff"] for draw in first]) == pytest.approx(0.01, rel=0.3)
+
+
+def test_within_counts_both_signs_and_fails_on_nan():
+    assert trim_yield.within_pct([0.1, -0.6, 0.49, -0.2]) == pytest.approx(75)
+    with pytest.raises(ValueError):
+        trim_yield.within_pct([0.1, float("nan")])
+    with pytest.raises(ValueError):
+        trim_yield.within_pct([])
