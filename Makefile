@@ -55,7 +55,7 @@ build/flow/results/sky130hd/sequencer/base/6_final.odb: rtl/sequencer.sv flow/co
 pictures: layout
 	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done
 
-signoff: layout
+signoff: layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -64,6 +64,17 @@ test: unit signoff
 # block sweep, outside CI
 multiplier-offset:
 	python3 -m measure.multiplier_offset
+
+# the model at 26 currents and each corner, outside CI, recorded in doc/linearity.rst even when a
+# corner fails; each sim empties its run folder, so its log is kept under build/linearity
+LINEARITY_RUNS := build/signoff/linearity.sim.linearity/spec/linearity
+linearity: model layout
+	mkdir -p build/linearity
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim model/linearity.toml linearity --corner $$corner >build/linearity/$$corner.out 2>&1; \
+	  cp $(LINEARITY_RUNS)/$$corner/command.log build/linearity/$$corner.log || true; \
+	done
+	python3 -m model.linearity --record doc/linearity.rst build/linearity
 
 # the datasheet's plots and tables from a sign-off run, such as
 # make datasheet BUILD=build/signoff RUN="the CI run on commit 0bfbd4b"

@@ -209,3 +209,13 @@ First capture restarted and still unsettled (transfer, typical)
    near the ripple's low point, 2.14% of the signal below the mean. A 30 uA point started 25 mV
    high, and its rerun from the extrapolated final value was still 5 mV away after 100 us. The
    start is now the mean less that share, scaled by T/tau of the corner.
+
+Model
+-----
+
+Trim yield on the model at 79% against the 95% stretch goal (trim_yield, typical)
+   The ladder steps by 1.3% of Rk, so a trimmed gain can still be up to 0.65% from 40 mV/uA. The
+   draws' gain before trim spreads by 0.47% (Reff 0.44%, R3 and the ladder 0.13% each), which
+   scatters the seeds over the whole step, and only about 0.5/0.65 of them land within 0.5%. A
+   finer step over the same 0.84 to 1.24 span needs a sixth gain bit. It is not built, and the row
+   stands in signoff/pending.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import blocks, evaluate, spice, trim_yield
+from model import blocks, evaluate, linearity, spice, trim_yield
 
 CODES = range(32)
 
@@ -164,3 +164,23 @@ def test_within_counts_both_signs_and_fails_on_nan():
         trim_yield.within_pct([0.1, float("nan")])
     with pytest.raises(ValueError):
         trim_yield.within_pct([])
+
+
+def linearity_log(currents=range(5, 31), deviation="0.0944"):
+    points = [f"point {current} uA = {0.1 + 0.04 * current:.6f} V" for current in currents]
+    return "\n".join([*points, f"linearity_pct_span = {deviation}", "gain_code = 13"]) + "\n"
+
+
+def test_linearity_log_is_complete_only_with_every_point(tmp_path):
+    (tmp_path / "whole.log").write_text(linearity_log())
+    (tmp_path / "short.log").write_text(linearity_log(range(5, 30)))
+    points, figures, complete = linearity.read_log(tmp_path / "whole.log")
+    assert complete and points[30] == pytest.approx(1.3) and figures["linearity_pct_span"] == 0.0944
+    assert not linearity.read_log(tmp_path / "short.log")[2]
+    assert not linearity.read_log(tmp_path / "missing.log")[2]
+
+
+def test_garbled_linearity_log_fails(tmp_path):
+    (tmp_path / "garbled.log").write_text(linearity_log(deviation="0.09x4"))
+    with pytest.raises(ValueError):
+        linearity.read_log(tmp_path / "garbled.log")

@@ -81,7 +81,9 @@ signoff/pending, which the test command prints.
 | `make demo` | runs the channel at the typical corner and prints its transfer (VOUT at 5, 20 and 30 uA, gain, intercept, active power, TIA swing, ripple) |
 | `make layout` | builds build/layout/BLOCK.gds of the five drawn blocks from their scripts |
 | `make pictures` | remakes the layout pictures doc/layout_BLOCK.png from the built GDS |
-| `make test` | runs the unit tests, builds the layout, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the unit tests, builds the layout and the model, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+| `make model` | compiles the channel's Verilog-A model, model/concorr.va, to build/model/concorr.osdi with OpenVAF |
+| `make linearity` | a sweep outside CI: the model at 26 currents from 5 to 30 uA at each corner, with its parameters from that corner's block simulations, recorded in doc/linearity.rst, failures too |
 | `make multiplier-offset` | a block sweep outside CI: the multiplier's unchopped mirror offset at P over 40 mismatch seeds at typical, against its 25 nA sigma budget |
 
 `.ci/run` installs numpy, scipy and pytest from PyPI and calls `make test`.
@@ -155,6 +157,7 @@ READY after 75.
 | netlist/ | one subcircuit a block, and the top, concorr.spice, which only wires them |
 | benches/ | ngspice decks of the rows, the bench pins and the sensor cell |
 | trim/ | the trim procedure and the command benches that use it (transfer, wakeup) |
+| model/ | the Verilog-A model, the block simulations that give its parameters, and its benches (model, trim_yield, linearity) |
 | measure/ | the channel's ngspice runs and the measurements of the decks: period means, lines, settling, loop gain, noise |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted fault's patch in tests/faults/ |
 | layout/ | one Magic script a drawn block, row.tcl with the row and track procedures that bias and we_buffer share, and render.py, which draws a block's GDS as a PNG |
