@@ -77,6 +77,20 @@ def test_nearest_gain_code_stays_on_the_ladder():
     assert sorted(asked) == [30, 31]
 
 
+@pytest.mark.parametrize("code", [0, 17, 31])
+def test_measured_gain_code_searches_the_whole_ladder(code):
+    asked = []
+    gains = {other: 40e3 + 150 * abs(other - code) + (20 if other > code else 0) for other in range(32)}
+
+    def capture(gain_code, offset_code):
+        asked.append(gain_code)
+        return gains[gain_code], 0.1
+    assert codes.measured_gain_code(capture, 16) == code
+    gains = {other: 2 * 40e3 - value for other, value in gains.items()}
+    assert codes.measured_gain_code(capture, 16) == code
+    assert sorted(set(asked)) == list(range(32))
+
+
 def test_code_at_the_end_of_the_ladder_is_flagged():
     measure, _ = channel(codes.TARGET_GAIN * 0.7, 0.0)
     trim = codes.pick_codes(measure)

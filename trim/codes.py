@@ -79,13 +79,20 @@ def nearest_gain_code(capture, gain_code, offset_code):
     return min(candidates, key=lambda code: abs(capture(code, offset_code)[0] - TARGET_GAIN))
 
 
+def measured_gain_code(capture, offset_code):
+    """The code whose measured gain lies nearest the target, from a capture at every code of the
+    ladder; capture(gain_code, offset_code) returns the line's slope and intercept."""
+    return min(range(LAST_CODE + 1), key=lambda code: abs(capture(code, offset_code)[0] - TARGET_GAIN))
+
+
 def pick_codes(measure):
     """Pick GAIN and OFFS from captures at 5 and 30 uA.
 
     measure(gain_code, offset_code) returns the two (current, VOUT) captures at those codes.
     The first capture is at the default codes; the ladder's and the DAC's nominal steps predict
-    both codes, and a capture there checks them. Both gain neighbours are captured, and the DAC's
-    neighbour where the ideal offset code lies near the middle between two steps.
+    both codes, and a capture there checks them. Every gain code is captured at the predicted
+    offset code, and the DAC's neighbour where the ideal offset code lies near the middle between
+    two steps.
     """
     trim = Trim(CENTRE_GAIN_CODE, CENTRE_OFFSET_CODE)
 
@@ -102,7 +109,7 @@ def pick_codes(measure):
     offset_code = clamp(ideal_offset_code(intercept, CENTRE_OFFSET_CODE, OFFSET_STEP))
     slope, intercept = capture(gain_code, offset_code)
 
-    gain_code = nearest_gain_code(capture, gain_code, offset_code)
+    gain_code = measured_gain_code(capture, offset_code)
     slope, intercept = capture(gain_code, offset_code)
 
     ideal = ideal_offset_code(intercept, offset_code, OFFSET_STEP)
