@@ -68,7 +68,7 @@ def trims(folder, parameter_sets, supply, name="model_trim"):
     captures known so far and evaluates, in one ngspice run, the captures that the trims ask for next."""
     known = {}
     results = [None] * len(parameter_sets)
-    for round_number in range(40):
+    for round_number in range(10):
         wanted = set()
         for index, _ in enumerate(parameter_sets):
             if results[index] is not None:
@@ -92,4 +92,4 @@ def trims(folder, parameter_sets, supply, name="model_trim"):
         values = outputs(folder, parameter_sets, cases, supply, f"{name}_{round_number}")
         for number, key in enumerate(keys):
             known[key] = [(LOW_CURRENT, values[2 * number]), (HIGH_CURRENT, values[2 * number + 1])]
-    raise RuntimeError("the trims on the model did not finish in 40 rounds")
+    raise RuntimeError("the trims on the model did not finish in 10 rounds")

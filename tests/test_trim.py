@@ -54,43 +54,6 @@ def test_uncertain_step_checks_the_neighbour():
     assert residual <= 0.5 * 0.8 * codes.OFFSET_STEP / trim.slope + 1e-12
 
 
-@pytest.mark.parametrize("gains, picked", [({11: 40.3e3, 12: 39.9e3, 13: 39.4e3}, 12),
-                                           ({11: 40.15e3, 12: 39.8e3, 13: 39.3e3}, 11),
-                                           ({11: 40.9e3, 12: 40.3e3, 13: 39.75e3}, 13)])
-def test_nearest_gain_code_measures_both_neighbours(gains, picked):
-    asked = []
-
-    def capture(gain_code, offset_code):
-        asked.append((gain_code, offset_code))
-        return gains[gain_code], 0.1
-    assert codes.nearest_gain_code(capture, 12, 20) == picked
-    assert sorted(asked) == [(11, 20), (12, 20), (13, 20)]
-
-
-def test_nearest_gain_code_stays_on_the_ladder():
-    asked = []
-
-    def capture(gain_code, offset_code):
-        asked.append(gain_code)
-        return 37.5e3 + 80 * gain_code, 0.1
-    assert codes.nearest_gain_code(capture, 31, 16) == 31
-    assert sorted(asked) == [30, 31]
-
-
-@pytest.mark.parametrize("code", [0, 17, 31])
-def test_measured_gain_code_searches_the_whole_ladder(code):
-    asked = []
-    gains = {other: 40e3 + 150 * abs(other - code) + (20 if other > code else 0) for other in range(32)}
-
-    def capture(gain_code, offset_code):
-        asked.append(gain_code)
-        return gains[gain_code], 0.1
-    assert codes.measured_gain_code(capture, 16) == code
-    gains = {other: 2 * 40e3 - value for other, value in gains.items()}
-    assert codes.measured_gain_code(capture, 16) == code
-    assert sorted(set(asked)) == list(range(32))
-
-
 def test_code_at_the_end_of_the_ladder_is_flagged():
     measure, _ = channel(codes.TARGET_GAIN * 0.7, 0.0)
     trim = codes.pick_codes(measure)

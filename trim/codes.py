@@ -72,27 +72,13 @@ class Trim:
                 if code in (0, LAST_CODE)]
 
 
-def nearest_gain_code(capture, gain_code, offset_code):
-    """The code among the predicted one and both its neighbours whose measured gain lies nearest
-    the target; capture(gain_code, offset_code) returns the line's slope and intercept."""
-    candidates = sorted({clamp(gain_code + step) for step in (-1, 0, 1)})
-    return min(candidates, key=lambda code: abs(capture(code, offset_code)[0] - TARGET_GAIN))
-
-
-def measured_gain_code(capture, offset_code):
-    """The code whose measured gain lies nearest the target, from a capture at every code of the
-    ladder; capture(gain_code, offset_code) returns the line's slope and intercept."""
-    return min(range(LAST_CODE + 1), key=lambda code: abs(capture(code, offset_code)[0] - TARGET_GAIN))
-
-
 def pick_codes(measure):
     """Pick GAIN and OFFS from captures at 5 and 30 uA.
 
     measure(gain_code, offset_code) returns the two (current, VOUT) captures at those codes.
     The first capture is at the default codes; the ladder's and the DAC's nominal steps predict
-    both codes, and a capture there checks them. Every gain code is captured at the predicted
-    offset code, and the DAC's neighbour where the ideal offset code lies near the middle between
-    two steps.
+    both codes, a capture there checks them, and a neighbour is captured where the ideal code
+    lies near the middle between two steps.
     """
     trim = Trim(CENTRE_GAIN_CODE, CENTRE_OFFSET_CODE)
 
@@ -109,7 +95,13 @@ def pick_codes(measure):
     offset_code = clamp(ideal_offset_code(intercept, CENTRE_OFFSET_CODE, OFFSET_STEP))
     slope, intercept = capture(gain_code, offset_code)
 
-    gain_code = measured_gain_code(capture, offset_code)
+    ideal = ideal_gain_code(slope, gain_code)
+    if abs(ideal - gain_code) > UNCERTAIN:
+        neighbour = clamp(gain_code + (1 if ideal > gain_code else -1))
+        if neighbour != gain_code:
+            other, _ = capture(neighbour, offset_code)
+            if abs(other - TARGET_GAIN) < abs(slope - TARGET_GAIN):
+                gain_code = neighbour
     slope, intercept = capture(gain_code, offset_code)
 
     ideal = ideal_offset_code(intercept, offset_code, OFFSET_STEP)
