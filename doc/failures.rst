@@ -215,10 +215,18 @@ Model
 
 Trim yield on the model at 79% against the 95% stretch goal (trim_yield, typical)
    The ladder steps by 1.3% of Rk, so a trimmed gain can still be up to 0.65% from 40 mV/uA. The
-   draws' gain before trim spreads by 0.47% (Reff 0.44%, R3 and the ladder 0.13% each), which
-   scatters the seeds over the whole step, and only about 0.5/0.65 of them land within 0.5%. A
-   finer step over the same 0.84 to 1.24 span needs a sixth gain bit. It is not built, and the row
-   stands in signoff/pending.
+   sigmas that the run prints spread the draws' gain before trim by 0.56% through the model's
+   equation (Reff 0.44%, compression 0.25%, R3 0.15%, the ladder 0.17%), which scatters the seeds
+   over the whole step, and only about 0.5/0.65 of them land within 0.5%. Three trims, each run as
+   `signoff sim signoff/concorr.toml trim_yield --corner typical`, give the same figure: the
+   predicted code with one neighbour checked near the middle of a step, 79% on commit c54a996; both
+   neighbours of the predicted code measured and the nearest kept, 79% on commit acd7686; every
+   code of the ladder measured and the nearest kept, 79% on commit 93ca338. The last is the best
+   that any choice of gain code can do, and the offset DAC moves only the intercept, so the row is
+   out of reach with this ladder. The second and third trims are reverted, since each adds captures
+   to every trim and gains nothing. 95% needs a step of about 1.05% or less, which over the same
+   0.84 to 1.24 span needs a sixth gain bit. It is not built, and the row stands in
+   signoff/pending.
 
 Sequencer
 ---------
