@@ -3,10 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the plan, with hand
 calculation and no simulation. A second review of the plan added cases 14 to 17. A review of the
-drawn core and the logic plan added cases 18 to 22, of which 20 and 21 concern the model and the
-sequencer and come with them, and the review of the first landing added cases 23 to 27. Each row gives
-the failing case as found, its severity, the fix, and the test or run that covers it. Rows whose
-part is not built yet are listed in signoff/pending.
+drawn core and the logic plan added cases 18 to 22, and the review of the first landing added cases
+23 to 27. Each row gives the failing case as found, its severity, the fix, and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -58,14 +57,14 @@ part is not built yet are listed in signoff/pending.
      - READY after 100 cycles rises at 1.00 to 1.02 ms.
      - wake-up missed at the pin
      - READY after 75 cycles.
-     - not built: the sequencer and READY are listed in signoff/pending
+     - wakeup (ready_us beside wake_us at every corner and rs), logic_bench (READY's cycle)
    * - 8
      - The inrush of a relaxed 40 nF cell drives the TIA for up to 250 us at slow_cold, longer
        than the first hold.
      - thin wake-up margin
      - A 30-cycle hold parks D on VMID through the commutator's bypass and shorts C2.
-     - the bypass and the short are built in the commutator and integrator; the sequencer
-       that drives HOLD is not built and is listed
+     - wakeup (tia_swing_after_hold_v and hold_us at every corner and rs), logic_bench (HOLD's
+       length), fault logic_hold_short
    * - 9
      - Flip-flop and gate leakage at ff, 70 C fills the 100 nA power-down budget.
      - powerdown at risk
@@ -99,7 +98,8 @@ part is not built yet are listed in signoff/pending.
      - chip fails
      - Reset held from VDD while EN is low and until VDDL is valid; simulate EN rising from a
        discharged and a partly discharged VDDL with the transistor-level sequencer.
-     - not built: listed in signoff/pending with the sequencer
+     - wakeup, which raises EN from a discharged VDDL and again after 10 us low with
+       wake_reset and the gate-level sequencer; powerdown; logic_reset
    * - 15
      - A loop bench at 30 uA alone misses the cascode's low margin at 5 uA, where its gm is a
        fifth.
@@ -139,6 +139,21 @@ part is not built yet are listed in signoff/pending.
        extrapolated final value; mismatch samples skip the six-current sweep.
      - CI time and each bench's CPU time in the README; the settling line printed for every
        capture of transfer and wakeup; tests/test_signal.py
+   * - 20
+     - From an operating point with EN high the sequencer sits at reset, so HOLD shorts C2
+       until 291 us, a 300 us point reads about a sixth of the gain and the trim clamps at
+       code 31.
+     - CI fails
+     - The gate-level sequencer runs where it acts (wakeup, powerdown). The settled benches run
+       the readout core under a bench-level top with HOLD tied low (benches/settled.spice).
+     - function, transfer and the loop benches on that top; wakeup and powerdown on the macro
+   * - 21
+     - Default codes clip 30 uA at slow_cold, and tau_f of R x Cf is 100 ns against 119 ns
+       measured, which puts the model's gain 0.73% high.
+     - model row fails
+     - Model and transistors both run at the codes that the model predicts for 40 mV/uA; tau_f
+       comes from a transient of tia_amp, gain_ladder and commutator under clock_gen's phases.
+     - model_agreement
    * - 22
      - A commutator without deep n-well keeps its bulks on VMID in the block's own extraction, so
        LVS still matches and a planted fault of that kind passes.
@@ -146,8 +161,8 @@ part is not built yet are listed in signoff/pending.
      - Every block with an isolated p-well (commutator, gain_ladder) has a VSS substrate ring,
        so a p-well off its deep n-well shorts VMID or S to VSS. The planted copy was run once by
        hand before its entry was written.
-     - fault commutator_no_deep_nwell (signoff/commutator.toml); the circuit faults come with
-       the model and are listed in signoff/pending
+     - faults commutator_no_deep_nwell (signoff/commutator.toml), multiplier_short_degeneration
+       (function_typical) and control_no_miller (stability_control)
    * - 23
      - The TIA's swing was not held to the specification's 0.4 V: the string is about
        12.1 kohm at slow_cold, so 30 uA asks 0.36 V before the edge overshoot.
