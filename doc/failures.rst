@@ -240,3 +240,12 @@ Sequencer outputs read as unknown (logic_bench)
    The first cut named the bench's event nodes hold and ready beside the analog HOLD and READY.
    ngspice folds case, so each pair was one node driven twice, and the bridges read the sequencer's
    outputs as unknown or stale. The event nodes now have names of their own.
+
+Sequencer counted short after a short EN-low (wakeup, slow_cold, rs = 2 kohm)
+   The first wakeup run with the gate-level sequencer released HOLD after 21 REF cycles and raised
+   READY after 66 on the second wake-up, though the counter was cleared to its start. The same
+   gate netlist on ideal sources gave 30 and 75 at reltol 1e-4 and short or long counts at
+   2e-3: a time step spanned a flip-flop's clock edge and its D changing. The macro bench now puts
+   breakpoints through each REF rising edge, and the gate netlist alone then counts 30 and 75 on
+   both wake-ups at slow_cold, typical and fast_hot at reltol 2e-3. The same run showed that six
+   digits printed EN's 1.02 ms edge and its end alike; the wakeup bench now writes nine.

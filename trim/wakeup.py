@@ -56,8 +56,9 @@ def main():
 
     # EN is low through the operating point, so VDDL is discharged and the floated cell relaxed
     fall = FIRST_RISE + AWAKE
-    enable = (f"ven en_source 0 pwl(0 0 {FIRST_RISE:g} 0 {FIRST_RISE + 2e-9:g} {{vdd}} "
-              f"{fall:g} {{vdd}} {fall + 2e-9:g} 0 {SECOND_RISE:g} 0 {SECOND_RISE + 2e-9:g} {{vdd}})")
+    # nine digits: at six, 1.02 ms and 1.02 ms + 2 ns print alike, a PWL that ngspice warns of
+    enable = (f"ven en_source 0 pwl(0 0 {FIRST_RISE:.9g} 0 {FIRST_RISE + 2e-9:.9g} {{vdd}} "
+              f"{fall:.9g} {{vdd}} {fall + 2e-9:.9g} 0 {SECOND_RISE:.9g} 0 {SECOND_RISE + 2e-9:.9g} {{vdd}})")
     record = SECOND_RISE + AWAKE
     point = Point("wakeup", HIGH_CURRENT, trim.gain_code, trim.offset_code, record, EXPECTED_FINAL)
     path, = channel.run([point], supply, temperature, enable=enable, probes=PROBES, macro=True)
