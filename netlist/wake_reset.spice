@@ -8,7 +8,7 @@ xvalid_p held VDDL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xenable_n held ENABLE stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weak, the slow release
 xvalid_n stack VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* release delay, gate capacitance
+* gate capacitance slows the held node; release comes about 30 ns after VDDL is valid
 xdelay_c VSS held VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * three inverters square the slow edge

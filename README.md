@@ -80,11 +80,13 @@ signoff/pending, which the test command prints.
 |---|---|
 | `make demo` | runs the channel at the typical corner and prints its transfer (VOUT at 5, 20 and 30 uA, gain, intercept, active power, TIA swing, ripple) |
 | `make flow` | runs the wake sequencer through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate, into build/flow, whose reports the logic_flow bench reads |
+| `make logic` | maps rtl/sequencer.sv on the kit's cells with Yosys and writes the gate-level SPICE that the macro benches run, build/logic/sequencer.spice |
 | `make layout` | builds build/layout/BLOCK.gds of the five drawn blocks from their scripts |
 | `make pictures` | remakes the layout pictures doc/layout_BLOCK.png from the built GDS |
-| `make test` | runs the unit tests, builds the layout and the model, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the unit tests, builds the layout, the model, the logic and the flow, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
 | `make model` | compiles the channel's Verilog-A model, model/concorr.va, to build/model/concorr.osdi with OpenVAF |
 | `make linearity` | a sweep outside CI: the model at 26 currents from 5 to 30 uA at each corner, with its parameters from that corner's block simulations, recorded in doc/linearity.rst, failures too |
+| `make datasheet BUILD=... RUN="..."` | remakes the datasheet's tables in doc/tables/ and its plots from a sign-off run's spec/values.csv and run folders |
 | `make multiplier-offset` | a block sweep outside CI: the multiplier's unchopped mirror offset at P over 40 mismatch seeds at typical, against its 25 nA sigma budget |
 
 `.ci/run` installs numpy, scipy and pytest from PyPI and calls `make test`.
@@ -137,7 +139,8 @@ of the 142 captures were run again. The wakeup bench runs the same trim before i
 | integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF with Rz = 830 ohm, the hold switch | 46 uA |
 | offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 1 uA |
 | clock_gen | on VDDL: REF receiver, about 3 ns of make-before-break overlap between PHI_S and PHI_M, M and MB, PARK, code complements | 0.2 uA |
-| sequencer | not built; HOLD is tied inactive at the top | |
+| wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down | none |
+| sequencer | on VDDL, clocked by REF: rtl/sequencer.sv, mapped by Yosys on the kit's sky130_fd_sc_hd cells; a two-stage synchroniser on RESET_B, HOLD for 30 REF cycles, READY at 75 | below 1 uA, from VDDL |
 
 No block has a second stable state. Every current is a copy of IBIAS, which the bench sinks from a
 current source: the bias block's NMOS reference is a diode on it and its PMOS reference is fed by
@@ -147,20 +150,27 @@ Starting from zero is shown twice: bias's start_up row raises EN from power-down
 clamped to its off rail, and the wakeup bench starts the whole channel from power-down at every
 corner.
 
-The sequencer, when built, must hold its reset from a circuit on VDD while EN is low and until
-VDDL is valid, so that its counter never starts past the hold. It holds for 30 REF cycles and raises
-READY after 75.
+The macro, netlist/concorr.spice, is the readout core (netlist/readout.spice, every analog block)
+with wake_reset and the sequencer beside it. The wakeup and powerdown benches run the whole macro,
+with the gate-level sequencer acting. The benches that start settled (function, transfer, noise, the
+model bench's transistor runs and the trim that the wakeup bench runs first) run the readout core
+under a bench-level top, benches/settled.spice, which ties HOLD low as the sequencer leaves it once
+READY is high: from an operating point with EN high the sequencer would sit in reset and keep C2
+shorted.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one subcircuit a block, and the top, concorr.spice, which only wires them |
+| netlist/ | one subcircuit a block, the readout core, readout.spice, and the macro, concorr.spice, which only wire them |
 | benches/ | ngspice decks of the rows, the bench pins and the sensor cell |
 | trim/ | the trim procedure and the command benches that use it (transfer, wakeup) |
 | model/ | the Verilog-A model, the block simulations that give its parameters, and its benches (model, trim_yield, linearity) |
+| rtl/ | the wake sequencer in SystemVerilog |
+| logic/ | the gate-level netlist writer and the logic benches (logic_flow, logic_reset, logic_bench) |
+| flow/ | the OpenROAD flow's configuration and constraints for the sequencer |
 | measure/ | the channel's ngspice runs and the measurements of the decks: period means, lines, settling, loop gain, noise |
-| tests/ | unit tests, with their inputs in tests/cases/, and the planted fault's patch in tests/faults/ |
+| tests/ | unit tests, with their inputs in tests/cases/, and the planted faults' patches in tests/faults/ |
 | layout/ | one Magic script a drawn block, row.tcl with the row and track procedures that bias and we_buffer share, and render.py, which draws a block's GDS as a PNG |
-| doc/ | the design review table, the design failures, the crossings and the layout pictures |
+| doc/ | the datasheet with its tables, plots and their generator, the design review table, the design failures, the crossings, the linearity record and the layout pictures |
 | signoff/ | the sign-off configurations (concorr, crossings and one a drawn block), the benches that concorr and crossings share in signoff/channel/, the locked limits and the pending list |
