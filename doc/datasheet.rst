@@ -60,7 +60,7 @@ Pins
      - 0.65 V working-electrode potential
    * - REF
      - input
-     - 100 kHz square reference, CMOS levels
+     - 100 kHz square reference, CMOS levels, edges of at most 1.5 ns; it clocks the sequencer
    * - EN
      - input
      - high: active; low: power-down
@@ -78,8 +78,7 @@ Pins
      - 0.3 to 1.3 V over 5 to 30 uA; its mean over one REF period is the reading
    * - READY
      - output
-     - high once VOUT is within 0.5% of its final value; low in power-down. Not built yet (see
-       Wake-up and READY)
+     - high once VOUT is within 0.5% of its final value; low in reset and in power-down
 
 Operation
 ---------
@@ -96,14 +95,11 @@ Wake-up and READY
    for the first 30 REF cycles: the commutator parks D on VMID through its bypass, so the inrush
    flows into VMID and never drives the TIA, and C2 is shorted so that the integrator sits at its
    reference. After the hold VOUT settles with the integrator's time constant, and READY rises at
-   the 75th REF cycle, after VOUT has settled at every corner and before 1 ms. A leaf block on VDD
-   holds the sequencer's reset while EN is low and until VDDL is valid, so that its counter never
-   starts past the hold.
-
-   The sequencer and its reset block are not built yet, and HOLD is tied inactive at the top, so
-   the wake-up figures below are without the hold: the inrush passes through the TIA and VOUT runs
-   towards the upper rail before it settles (figure 2). HOLD, READY, the READY time and the error of
-   VOUT at READY are figures from the final sign-off run.
+   the 75th REF cycle, at least 10% later than the slowest settling over the corners and cells and
+   before 1 ms (figure 2). A leaf block on VDD, wake_reset, holds the sequencer's reset while EN is
+   low and until VDDL is within a threshold of VDD, so that its counter never starts past the hold,
+   and pulls READY low. Cycles are counted from the first REF rising edge after the reset is
+   released; REF must run through the wait, since the count stops with it.
 
 Power-down
    EN low pulls every bias line to its off rail, turns the cascode gate and the ctrl_amp output
@@ -183,8 +179,8 @@ Transfer
 Wake-up
    .. figure:: wakeup.png
 
-      Figure 2. Wake-up at 30 uA from a relaxed 40 nF cell without the hold, from the wakeup
-      bench's records of |run|. HOLD and READY are figures from the final sign-off run.
+      Figure 2. Wake-up at 30 uA from a relaxed 40 nF cell, with HOLD and READY, from the wakeup
+      bench's records of |run|.
 
 Noise
    ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise. The
@@ -215,22 +211,33 @@ Model
    nonlinearity and wake-up time constant from block simulations made at the same corner. The TIA
    lag comes from a transient of tia_amp, gain_ladder and commutator under clock_gen's phases. The
    model is held to the transistors at 5, 15 and 30 uA, each at the codes that the model predicts
-   for 40 mV/uA. Its agreement is a figure from the final sign-off run.
+   for 40 mV/uA; its agreement is in the table. No parameter is fitted to the channel's own
+   transient. The model at 26 currents from 5 to 30 uA at each corner is recorded in the
+   linearity record, made by `make linearity`.
 
 Trim yield
    The trim procedure above also runs on the model, across seeded mismatch draws whose sigmas come
-   from block mismatch simulations. The share of seeds within 0.5% gain error after trim is a
-   figure from the final sign-off run.
+   from the ladder, multiplier, integrator and offset DAC decks of the model bench, run over 20
+   mismatch seeds at typical. 200 draws are trimmed. The ladder's 1.3% step leaves up to 0.65%
+   after trim, so the share within 0.5% stays near three in four whichever code the trim picks.
+
+Sequencer
+   The sequencer is synthesisable SystemVerilog, mapped by Yosys on the kit's sky130_fd_sc_hd
+   cells and run as transistors in the wakeup and powerdown benches. The stock OpenROAD flow places
+   and routes it with the kit's slow and fast Liberty and a 5% derate, with REF's edges at the pin
+   constrained to 1 ns. An Icarus test applies reset with every input unknown and then known, and a
+   self-checking bench runs it with the Verilog-A channel through wake-ups from power-down, EN
+   dropping during the hold and during the wait, and REF stopping.
 
 Rows not met
 ------------
 
 .. include:: tables/not_met.rst
 
-The noise row is a stretch row and gates nothing. The front end's noise folded from 100 kHz and
-the correlator and integrator at baseband lead, and the potentiostat and multiplier noise are still
-to be designed down. The model, trim yield and logic rows wait for the Verilog-A model and the
-sequencer; their figures are from the final sign-off run.
+The noise and trim yield rows are stretch rows and gate nothing. The front end's noise folded from
+100 kHz and the correlator and integrator at baseband lead, and the potentiostat and multiplier
+noise are still to be designed down. The trim yield needs a finer gain step than the 5-bit ladder
+gives, about 1.05%, that is a sixth gain bit.
 
 Area
 ----
@@ -242,8 +249,7 @@ the multiplier's wide PMOS loads dominate.
 
 .. include:: tables/areas.rst
 
-The sequencer and its reset block are not built. Their area, an estimate of about ten flip-flops
-and their gates on the kit's standard cells, is a figure from the final sign-off run.
+The sequencer's area is the routed die of the flow, at 30% core utilisation.
 
 Layout pictures of the drawn blocks are in doc/layout_BLOCK.png.
 

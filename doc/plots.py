@@ -56,6 +56,8 @@ FUNCTION_EXTRAS = (
 
 LARGEST_PNG = 60_000
 
+FLOW_REPORT = Path("logs/sky130hd/sequencer/base/6_report.json")
+
 
 @dataclass
 class Value:
@@ -466,6 +468,17 @@ def device_footprint(path):
     return total
 
 
+def flow_die_area(build):
+    """The sequencer's die area in um2 from the flow's last report, beside the sign-off folder."""
+    report = Path(build).parent / "flow" / FLOW_REPORT
+    if not report.is_file():
+        raise FileNotFoundError(f"no flow report {report}")
+    figures = json.loads(report.read_text())
+    if "finish__design__die__area" not in figures:
+        raise ValueError(f"{report} has no finish__design__die__area")
+    return float(figures["finish__design__die__area"])
+
+
 def block_areas(build, run):
     """Drawn area of each drawn block from its own configuration's report, and an estimate for
     each other block: its device footprint times the median ratio of drawn area to footprint."""
@@ -494,12 +507,13 @@ def block_areas(build, run):
         if name not in drawn:
             rows.append((name, device_footprint(NETLISTS / f"{name}.spice") * ratio,
                          f"estimate, device footprint x {ratio:.2f}"))
+    rows.append(("sequencer", flow_die_area(build), "routed die of the OpenROAD flow"))
     total = sum(area for _, area, _ in rows)
     table = [[name, f"{area:.0f}", source] for name, area, source in rows]
     table.append(["total", f"{total:.0f}", "drawn and estimated"])
     note = (f"Footprints come from the schematics in netlist/. The ratio of drawn area to device "
             f"footprint is {min(ratios.values()):.2f} to {max(ratios.values()):.2f} over the drawn blocks.")
-    return generated_note(["the drawn blocks' reports"], run) + rst_table(
+    return generated_note(["the drawn blocks' reports", "the flow's 6_report.json"], run) + rst_table(
         ["Block", "Area, um2", "Source"], table) + ["", note]
 
 
