@@ -249,3 +249,11 @@ Sequencer counted short after a short EN-low (wakeup, slow_cold, rs = 2 kohm)
    breakpoints through each REF rising edge, and the gate netlist alone then counts 30 and 75 on
    both wake-ups at slow_cold, typical and fast_hot at reltol 2e-3. The same run showed that six
    digits printed EN's 1.02 ms edge and its end alike; the wakeup bench now writes nine.
+
+Hold of 20 REF cycles too short (wakeup, slow_cold, rs = 2 kohm)
+   With HOLD_CYCLES at 20 the inrush of the relaxed cell was still flowing when the commutator
+   left its bypass, and the TIA swung 0.420 V from mid-rail against the 0.4 V of the TIA swing row.
+   At 25 cycles it swung 0.391 V, 8 mV above its settled swing at 30 uA, so the inrush still
+   reached the TIA. At 30 cycles the swing after the hold is the settled one, 0.383 V, and the hold
+   stays at 30. Each count was run once by signoff sim of wakeup at slow_cold and rs = 2 kohm on
+   commit 45851c6 with the count changed in a copy.

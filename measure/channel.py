@@ -85,7 +85,7 @@ class Channel:
         slope, intercept = np.polyfit(currents, values, 1)
         return intercept + slope * current
 
-    def deck(self, points, supply, temperature, enable, extra=(), probes=(), macro=False):
+    def deck(self, points, supply, temperature, enable, extra=(), probes=(), macro=False, step=100e-9):
         first = points[0]
         summing = "v(xchip.xreadout.P)" if macro else "v(xchip.P)"
         tops = ["readout", "concorr"] if macro else ["readout"]
@@ -116,22 +116,22 @@ class Channel:
                 f"alterparam start={point.start:g}",
                 f"alterparam summing={self.summing(point.current):.6g}",
                 "reset",
-                f"tran 100n {point.hold:.4g}",
+                f"tran {step:g} {point.hold:.4g}",
                 f"wrdata {point.name}.txt {' '.join(['v(VOUT)', summing, *probes])}",
             ]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
     def run(self, points, supply, temperature, enable="ven en_source 0 {vdd}", extra=(), probes=(),
-            macro=False):
+            macro=False, step=100e-9):
         """Runs the points in one ngspice session and returns the capture paths. Records hold time,
         VOUT and P, then the probes. The settled readout has HOLD low; macro runs the whole macro
-        with its wake sequencer."""
+        with its wake sequencer. step is the transient's step, which also caps the time step."""
         self.runs += 1
         name = f"channel_{self.runs}"
         deck = self.folder / f"{name}.spice"
         log = self.folder / f"{name}.log"
-        deck.write_text(self.deck(points, supply, temperature, enable, extra, probes, macro))
+        deck.write_text(self.deck(points, supply, temperature, enable, extra, probes, macro, step))
         result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
                                 stdout=subprocess.DEVNULL)
         text = log.read_text(errors="replace") if log.is_file() else ""

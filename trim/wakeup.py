@@ -23,6 +23,10 @@ SECOND_RISE = FIRST_RISE + AWAKE + ASLEEP
 FINAL_WINDOW = 0.05
 EXPECTED_FINAL = TARGET_INTERCEPT + TARGET_GAIN * HIGH_CURRENT
 
+# the record's step, which caps the time step; REF's edges and the breakpoints of the macro bench
+# resolve the switching
+STEP = 250e-9
+
 PROBES = ["v(xchip.HOLD)", "v(READY)", "v(xchip.xreadout.OUT)", "v(VMID)", "v(xchip.VDDL)",
           "v(xchip.RESET_B)"]
 
@@ -61,7 +65,7 @@ def main():
               f"{fall:.9g} {{vdd}} {fall + 2e-9:.9g} 0 {SECOND_RISE:.9g} 0 {SECOND_RISE + 2e-9:.9g} {{vdd}})")
     record = SECOND_RISE + AWAKE
     point = Point("wakeup", HIGH_CURRENT, trim.gain_code, trim.offset_code, record, EXPECTED_FINAL)
-    path, = channel.run([point], supply, temperature, enable=enable, probes=PROBES, macro=True)
+    path, = channel.run([point], supply, temperature, enable=enable, probes=PROBES, macro=True, step=STEP)
     time, vout, _, hold, ready, out, vmid, vddl, reset = read_columns(path, 3 + len(PROBES)).T
 
     asleep = (time > fall + 1e-6) & (time < SECOND_RISE)
