@@ -119,7 +119,7 @@ currents and in each mismatch sample for the end points at 1.62 V, -10 C and 1.9
 Transients run on KLU with reltol 2e-3, which moved the period mean of a 300 us, 30 uA transient at
 typical by 0.11 mV and took its CPU time from 37 to 21 s, in a deck run both ways while designing
 and not kept. The wakeup record steps by 250 ns, not 100 ns: at typical and rs = 2 kohm both gave
-585 us, READY at 741 us and 0.038% error at READY, and the run took 399 s against 517 s, runs made
+585 us, READY at 741 us and 0.038% error at READY, and the run took 399 s against 518 s, runs made
 side by side while designing and not kept. Each capture
 starts VOUT at its predicted value and P where the latest captures at that current settled, is held
 for tau times the log of its start error over 0.5 mV (0.05% of span), and is judged from two
