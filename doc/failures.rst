@@ -257,3 +257,8 @@ Hold of 20 REF cycles too short (wakeup, slow_cold, rs = 2 kohm)
    reached the TIA. At 30 cycles the swing after the hold is the settled one, 0.383 V, and the hold
    stays at 30. Each count was run once by signoff sim of wakeup at slow_cold and rs = 2 kohm on
    commit 45851c6 with the count changed in a copy.
+
+Sequencer's schematic missing in the crossings run (powerdown_current)
+   The sequencer's cell named only its gate-level netlist. signoff sim of powerdown and the
+   concorr run took it, but signoff run of crossings looked for a schematic at
+   netlist/sequencer.spice and stopped the row. The cell now names the gate-level netlist as both.
