@@ -48,10 +48,16 @@ ORIGIN = {
 # cell conditions of the benches, as scale and unit for the table
 CONDITIONS = {"rs": (1.0, "ohm"), "cdl": (1e9, "nF")}
 
-# figures that the function bench prints beside its rows, reported in the table
-FUNCTION_EXTRAS = (
-    ("ripple_mv", "Output ripple, peak to peak over one reference period at 30 uA, default codes", "mV"),
-    ("intercept_v", "Output at zero current from the 5 and 20 uA line, default codes", "V"),
+# figures that benches print beside their rows, reported in the table: bench, its log, figure
+EXTRAS = (
+    ("function", "post.log", "ripple_mv",
+     "Output ripple, peak to peak over one reference period at 30 uA, default codes", "mV"),
+    ("function", "post.log", "intercept_v", "Output at zero current from the 5 and 20 uA line, default codes", "V"),
+    ("wakeup", "command.log", "hold_us", "HOLD from EN rising, the shorter of the two wake-ups", "us"),
+    ("wakeup", "command.log", "ready_us", "READY from EN rising, the longer of the two wake-ups", "us"),
+    ("wakeup", "command.log", "ready_error_pct", "VOUT's error from final at READY, the larger of the two wake-ups", "%"),
+    ("wakeup", "command.log", "tia_swing_after_hold_v",
+     "Largest TIA output swing from mid-rail after the hold, wake-up at 30 uA", "V"),
 )
 
 LARGEST_PNG = 60_000
@@ -164,6 +170,20 @@ def status_word(text):
 def folder_of(where):
     """Run folder name of a where: 'typical cdl=1e-08 rs=500' runs in typical_cdl_1e-08_rs_500."""
     return where.replace("=", "_").replace(" ", "_")
+
+
+def where_of(name):
+    """The where of a run folder's name, the inverse of folder_of: typical_rs_500 is 'typical rs=500'."""
+    words = name.split("_")
+    corner = []
+    while words and words[0] not in CONDITIONS:
+        corner.append(words.pop(0))
+    settings = []
+    while words:
+        if len(words) < 2 or words[0] not in CONDITIONS:
+            raise ValueError(f"unreadable run folder {name!r}")
+        settings.append(f"{words.pop(0)}={words.pop(0)}")
+    return " ".join(["_".join(corner), *settings])
 
 
 def run_folder(spec, bench, where):
@@ -349,17 +369,16 @@ def characteristics(build, run, limits):
             best = min(own, key=lambda value: value.value) if "max" in spec else max(own, key=lambda value: value.value)
             missed.append([spec["about"], limit_text(spec), number(best.value), best.where, state])
 
-    function = sorted((spec_folder / "function").iterdir()) if (spec_folder / "function").is_dir() else []
-    if not function:
-        raise FileNotFoundError(f"no function runs in {spec_folder / 'function'}")
-    for name, about, unit in FUNCTION_EXTRAS:
-        extra = [Value(name, folder.name, printed(folder / "post.log", name)[0], unit, "")
-                 for folder in function]
-        kinds = {netlist_of(folder) for folder in function}
+    for bench, log, name, about, unit in EXTRAS:
+        runs = sorted((spec_folder / bench).iterdir()) if (spec_folder / bench).is_dir() else []
+        if not runs:
+            raise FileNotFoundError(f"no {bench} runs in {spec_folder / bench}")
+        extra = [Value(name, where_of(folder.name), printed(folder / log, name)[0], unit, "") for folder in runs]
+        kinds = {netlist_of(folder) for folder in runs}
         least, typical, greatest = spread(extra)
         rows.append([about, conditions_text([value.where for value in extra]), least, typical, greatest,
                      unit, "none", kinds.pop() if len(kinds) == 1 else "partly extracted",
-                     "printed by the function bench, no row"])
+                     f"printed by the {bench} bench, no row"])
 
     table = generated_note(["spec/values.csv, spec/table.md", "the run folders"], run) + rst_table(
         ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Netlist", "Status"], rows,

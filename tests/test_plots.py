@@ -68,6 +68,10 @@ def test_run_folders_and_conditions():
     assert plots.conditions_text(["typical sample 1", "typical sample 2"]) == "2 mismatch samples at typical"
     with pytest.raises(ValueError):
         plots.conditions_text(["typical vdd=1.8"])
+    for where in ("typical", "typical rs=500", "slow_cold cdl=1e-08 rs=2000", "fast_hot"):
+        assert plots.where_of(plots.folder_of(where)) == where
+    with pytest.raises(ValueError):
+        plots.where_of("typical_rs")
 
 
 def test_spread_in_either_order():
@@ -170,6 +174,10 @@ def small_build(tmp_path, limits, values):
     for corner in ("typical", "slow_cold"):
         write(spec / "function" / corner / "cells.spice", EXTRACTED_CELLS + SCHEMATIC_CELLS)
         write(spec / "function" / corner / "post.log", "ripple_mv = 111.8\nintercept_v = 0.1006\n")
+    for folder in ("typical_rs_500", "slow_cold_rs_2000"):
+        write(spec / "wakeup" / folder / "cells.spice", EXTRACTED_CELLS + SCHEMATIC_CELLS)
+        write(spec / "wakeup" / folder / "command.log", "wake_us = 585\nready_us = 741\n"
+              "ready_error_pct = 0.038\ntia_swing_after_hold_v = 0.3479\nhold_us = 291\n")
     return tmp_path
 
 
@@ -181,6 +189,7 @@ def test_characteristics_of_a_small_run(tmp_path):
     assert "   * - Gain from 5 and 20 uA, default codes, typical\n     - typical\n     -\n     - 39.64" in text
     assert "     - partly extracted" in text
     assert "Output ripple" in text and "111.8" in text
+    assert "READY from EN rising" in text and "slow_cold, typical; rs 500 and 2000 ohm" in text
     assert "Model against transistors" in "\n".join(unmet)
 
 

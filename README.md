@@ -67,7 +67,7 @@ corner, from the same run:
 
 The commutator's configuration also plants a layout fault: its p-well left off the deep n-well,
 which the VSS substrate ring turns into a VMID-to-VSS short that LVS catches. The crossings of the
-supply, temperature and sheet ranges are in doc/crossings.rst.
+supply, temperature and sheet ranges are in the document Crossings.
 
 ## Use
 
@@ -85,7 +85,7 @@ signoff/pending, which the test command prints.
 | `make pictures` | remakes the layout pictures doc/layout_BLOCK.png from the built GDS |
 | `make test` | runs the unit tests, builds the layout, the model, the logic and the flow, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
 | `make model` | compiles the channel's Verilog-A model, model/concorr.va, to build/model/concorr.osdi with OpenVAF |
-| `make linearity` | a sweep outside CI: the model at 26 currents from 5 to 30 uA at each corner, with its parameters from that corner's block simulations, recorded in doc/linearity.rst, failures too |
+| `make linearity` | a sweep outside CI: the model at 26 currents from 5 to 30 uA at each corner, with its parameters from that corner's block simulations, recorded in the document Linearity on the model, failures too |
 | `make datasheet BUILD=... RUN="..."` | remakes the datasheet's tables in doc/tables/ and its plots from a sign-off run's spec/values.csv and run folders |
 | `make multiplier-offset` | a block sweep outside CI: the multiplier's unchopped mirror offset at P over 40 mismatch seeds at typical, against its 25 nA sigma budget |
 
