@@ -19,39 +19,52 @@ integrator gives VOUT = 0.1 V + 40 mV/uA x I, that is 0.3 to 1.3 V, and a 5-bit 
 
 ## Results
 
-From signoff's spec tables of the CI run in a clean clone on commit 0bfbd4b, 2026-12-24, which ended
-SIGNOFF OPEN for concorr and SIGNOFF PASS for every other configuration. The five drawn blocks
-(bias, we_buffer, commutator, tia_amp, gain_ladder) are simulated from their extracted layouts,
-capacitance only, and the other five from their schematics with estimated wire loads, so a channel
-row is partly extracted; a row whose bench holds drawn blocks alone is extracted. A row with a limit
-shows its worst over the corners and mismatch samples, a reported row its typical value. The rows
-not measured are on the pending list.
+From signoff's spec tables of the CI run in a clean clone on commit 5de1741, 2026-12-24, which ended
+SIGNOFF PASS for every configuration; the two stretch rows missed gate nothing and stand in
+signoff/pending. The five drawn blocks (bias, we_buffer, commutator, tia_amp, gain_ladder) are
+simulated from their extracted layouts, capacitance only, and the other blocks from their
+schematics with estimated wire loads, so a channel row is partly extracted; a row whose bench holds
+drawn blocks alone is extracted. The sequencer runs as its gate-level netlist on the kit's cells. A
+row with a limit shows its worst over the corners and mismatch samples, a reported row its typical
+value.
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 39.64 mV/uA | typical | partly extracted | met |
-| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.173 mV/uA | fast_hot | partly extracted | met |
-| TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37992 V | slow_cold | partly extracted | met |
-| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.52676 % | fast_hot | partly extracted | met |
-| Gain error after trim, mismatch runs | at most 1 % | 0.60711 % | typical sample 1 | partly extracted | met |
-| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.10411 % | slow_cold | partly extracted | met |
-| Input-referred offset after trim | at most 150 nA | 39.422 nA | fast_hot | partly extracted | met |
-| Input-referred offset after trim, mismatch runs | at most 150 nA | 62.824 nA | typical sample 6 | partly extracted | met |
-| Gain error before trim (reported) | none | 1.1541 % | typical | partly extracted | reported |
-| Input-referred offset before trim (reported) | none | 27.493 nA | typical | partly extracted | reported |
-| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.5092 to 0.21968 % | slow_cold, fast_hot | partly extracted | reported |
-| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA | at most 1000 us | 547.5 us | slow_cold rs=2000 | partly extracted | met |
-| Supply current in power-down, bench pins excluded | at most 100 nA | 1.2409 nA | fast_hot | partly extracted | met |
-| Active power, sensor current excluded | at most 2 mW | 0.59894 mW | typical | partly extracted | met |
+| Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 39.644 mV/uA | typical | partly extracted | met |
+| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.172 mV/uA | fast_hot | partly extracted | met |
+| TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37918 V | slow_cold | partly extracted | met |
+| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.53062 % | fast_hot | partly extracted | met |
+| Gain error after trim, mismatch runs | at most 1 % | 0.62486 % | typical sample 1 | partly extracted | met |
+| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.10377 % | slow_cold | partly extracted | met |
+| Input-referred offset after trim | at most 150 nA | 39.793 nA | fast_hot | partly extracted | met |
+| Input-referred offset after trim, mismatch runs | at most 150 nA | 63.321 nA | typical sample 6 | partly extracted | met |
+| Gain error before trim (reported) | none | 1.1368 % | typical | partly extracted | reported |
+| Input-referred offset before trim (reported) | none | 27.056 nA | typical | partly extracted | reported |
+| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.54655 to 0.21951 % | slow_cold, fast_hot | partly extracted | reported |
+| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA, with the hold | at most 1000 us | 645 us | slow_cold rs=500 | partly extracted | met |
+| Supply current in power-down, bench pins excluded | at most 100 nA | 75.599 nA | fast_hot | partly extracted | met |
+| Active power, sensor current excluded | at most 2 mW | 0.59893 mW | typical | partly extracted | met |
 | Phase margin, potentiostat control loop | at least 55 deg | 86.21 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
 | Phase margin, regulated-cascode loop | at least 55 deg | 66.24 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
 | Phase margin, TIA loop | at least 55 deg | 63.35 deg | fast_hot cdl=10 nF rs=500 | partly extracted | met |
 | Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 57.86 deg | fast_hot | extracted | met |
 | Phase margin, integrator op-amp loop | at least 55 deg | 65.52 deg | fast_hot | schematic | met |
 | Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 26.78 nA | typical | partly extracted | missed (stretch) |
-| Model against transistors at 5, 15 and 30 uA | at most 0.5 % of span | | | | not built |
-| Seeds within 0.5% gain error after trim (model) | at least 95 % | | | | not built (stretch) |
-| Logic bench, reset test, routing, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | | not built |
+| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.43183 % | slow_cold | model against partly extracted | met |
+| Seeds within 0.5% gain error after trim (model) | at least 95 % | 79 % | typical | model | missed (stretch) |
+| Self-checking logic bench around the model: failures | 0 | 0 | once | sequencer RTL in Icarus, channel model | met |
+| Outputs unknown after reset (Icarus) | 0 | 0 | once | sequencer RTL | met |
+| Routing violations of the logic (stock OpenROAD flow) | 0 | 0 | slow and fast Liberty | routed | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 7997.3 ns | slow and fast Liberty | routed | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.092593 ns | slow and fast Liberty | routed | met |
+
+The wakeup bench wakes the macro twice, from a discharged VDDL and again after EN has been low for
+10 us. HOLD falls 291 us after EN rises and READY rises at 741.1 us at most, at least 10% after the
+slowest settling; VOUT is at most 0.1315% from final at READY. The full set is in the datasheet.
+
+The four planted faults are each caught: multiplier_short_degeneration fails function_typical,
+control_no_miller fails stability_control, logic_hold_short fails logic_bench, and
+commutator_no_deep_nwell fails LVS in the commutator's configuration.
 
 Each drawn block has a configuration of its own (signoff/BLOCK.toml), with zero DRC errors in the
 KLayout deck and Magic's full rules, an LVS match, and its row on the extracted netlist at every
@@ -61,13 +74,13 @@ corner, from the same run:
 |---|---|---|---|---|---|
 | bias | start-up after EN, every line and VDDL within 1% | at most 20 us | 0.18152 us | slow_cold | 23950 um2 |
 | we_buffer | WE held at VWE, 5 and 30 uA | at most 5 mV | 1.9531 mV | slow_cold | 4822 um2 |
-| commutator | D from VMID over two periods at 30 uA | at most 100 mV | 34.976 mV | slow_cold | 645 um2 |
+| commutator | D from VMID over two periods at 30 uA | at most 100 mV | 34.649 mV | slow_cold | 645 um2 |
 | tia_amp | TIA loop margin with kit resistors and Cf, 5 and 30 uA | at least 55 deg | 64.27 deg | fast_hot | 3855 um2 |
 | gain_ladder | largest step between adjacent codes | at most 1.6 % | 1.5386 % | fast_hot | 18340 um2 |
 
-The commutator's configuration also plants a layout fault: its p-well left off the deep n-well,
-which the VSS substrate ring turns into a VMID-to-VSS short that LVS catches. The crossings of the
-supply, temperature and sheet ranges are in the document Crossings.
+The commutator's layout fault is its p-well left off the deep n-well, which the VSS substrate ring
+turns into a VMID-to-VSS short that LVS catches. The crossings of the supply, temperature and sheet
+ranges are in the document Crossings.
 
 ## Use
 
@@ -93,26 +106,31 @@ signoff/pending, which the test command prints.
 
 ## CI time
 
-The CI run on commit 0bfbd4b took 14.7 minutes of wall time and 94.2 CPU-minutes (user and
-system time of `.ci/run`) on an 8-core machine of this kind; the CI run on commit 19a9328, on the
-same netlists, took 84.4 CPU-minutes, so runs side by side vary by about 10%. A 2-core machine, which was
-not tried, would need about 50 minutes for the same CPU time. Each bench's CPU time below is the sum
-over its runs, and its longest run was measured with every core busy; ngspice runs one thread, so a
-run's wall time is its CPU time. Both come from the run folders of that CI run. Every time-out is at
-least three times the longest run.
+The CI run on commit 5de1741 took 15 minutes of wall time and 102.5 CPU-minutes (user and system
+time of everything that `.ci/run` started, which it prints last) on an 8-core machine of this kind,
+against the 150 CPU-minutes allowed. A 2-core machine, which was not tried, would need about 55
+minutes for the same CPU time, within CI's 120. Each bench's time below is the sum over its runs,
+and its longest run was measured with every core busy; ngspice runs one thread, so a run's wall time
+is its CPU time, except trim_yield, which runs two ngspice sessions at once and may take up to twice
+its wall time. Both come from the run folders of that CI run. Every time-out is at least three
+times the longest run. The sequencer's flow runs in `make flow` before sign-off, in about one
+CPU-minute, and the faults in concorr took 59 s.
 
-| Configuration | Bench | Runs | CPU minutes | Longest run, minutes | Time-out, minutes |
+| Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
-| concorr | transfer | 11 | 47.3 | 5.92 | 25 |
-| concorr | wakeup | 6 | 25.3 | 4.93 | 25 |
-| concorr | function | 3 | 5.5 | 1.85 | 10 |
-| concorr | five loop benches | 42 | 3.0 | 0.30 | 5 |
-| concorr | powerdown | 1 | 0.6 | 0.56 | 5 |
-| concorr | noise | 1 | 0.3 | 0.31 | 5 |
-| crossings | function | 3 | 4.3 | 1.51 | 10 |
-| crossings | five loop benches | 42 | 3.1 | 0.24 | 5 |
-| crossings | powerdown | 3 | 1.8 | 0.65 | 5 |
-| five drawn blocks | their row benches | 15 | 1.7 | 0.40 | 5 |
+| concorr | wakeup | 6 | 38.3 | 6.58 | 30 |
+| concorr | transfer | 11 | 35.6 | 5.14 | 25 |
+| concorr | function | 3 | 4.5 | 1.52 | 10 |
+| concorr | model | 3 | 4.3 | 1.79 | 10 |
+| concorr | trim_yield | 1 | 2.2 | 2.20 | 10 |
+| concorr | five loop benches | 42 | 1.8 | 0.12 | 5 |
+| concorr | powerdown | 1 | 1.2 | 1.20 | 5 |
+| concorr | noise | 1 | 0.2 | 0.15 | 5 |
+| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.02 | 0.02 | 1 |
+| crossings | powerdown | 3 | 4.0 | 1.42 | 5 |
+| crossings | function | 3 | 3.5 | 1.19 | 10 |
+| crossings | five loop benches | 42 | 2.0 | 0.17 | 5 |
+| five drawn blocks | their row benches | 15 | 1.0 | 0.20 | 5 |
 
 The transfer bench trims at 1.8 V and 27 C and then holds the codes, at each corner for six
 currents and in each mismatch sample for the end points at 1.62 V, -10 C and 1.98 V, 70 C.
@@ -124,8 +142,9 @@ side by side while designing and not kept. Each capture
 starts VOUT at its predicted value and P where the latest captures at that current settled, is held
 for tau times the log of its start error over 0.5 mV (0.05% of span), and is judged from two
 period means 40 us apart; a capture still more than 0.5 mV from its final value is run once more
-from its extrapolated final value, and fails the bench if it is still outside. In that CI run three
-of the 142 captures were run again. The wakeup bench runs the same trim before its 1.2 ms record.
+from its extrapolated final value, and fails the bench if it is still outside. In that CI run two
+of the 140 captures of transfer and of the wakeup bench's trim were run again. The wakeup bench
+runs the same trim before its 2.03 ms record of two wake-ups.
 
 ## Blocks
 
