@@ -108,7 +108,9 @@ signoff/pending, which the test command prints.
 
 The CI run on commit 5de1741 took 15 minutes of wall time and 102.5 CPU-minutes (user and system
 time of everything that `.ci/run` started, which it prints last) on an 8-core machine of this kind,
-against the 150 CPU-minutes allowed. A 2-core machine, which was not tried, would need about 55
+against the 150 CPU-minutes allowed; the CI run on commit 322a79a, which changed only the datasheet
+generator, its test and documents, gave the same spec tables in 12 minutes and 81.2 CPU-minutes, so
+runs vary by about a fifth. A 2-core machine, which was not tried, would need about 55
 minutes for the same CPU time, within CI's 120. Each bench's time below is the sum over its runs,
 and its longest run was measured with every core busy; ngspice runs one thread, so a run's wall time
 is its CPU time, except trim_yield, which runs two ngspice sessions at once and may take up to twice
