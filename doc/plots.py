@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.data import read_columns
+from measure.data import printed as printed_figures, read_columns
 from measure.loop import phase_margin, tian_loop_gain
 from measure.signal import period_mean, running_period_mean
 from trim.codes import TARGET_GAIN, TARGET_INTERCEPT
@@ -30,7 +30,6 @@ TABLES = DOC / "tables"
 CHANNEL = "concorr"
 
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 CONTRIBUTION = re.compile(r"^([a-z ]+): (\S+) nA rms$")
 
 # columns of the wakeup bench's record, in the order that its wrdata writes them
@@ -113,19 +112,10 @@ def read_printed(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no log {path}")
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        match = PRINTED.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        if name in figures:
-            raise ValueError(f"{path}:{number}: {name} printed twice")
-        try:
-            figures[name] = float(text)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable number {text!r}") from None
-    return figures
+    try:
+        return printed_figures(path.read_text())
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def printed(path, *names):

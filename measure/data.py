@@ -1,7 +1,28 @@
 import os
+import re
 from pathlib import Path
 
 import numpy as np
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w.()#\[\]]*)\s*=\s*(\S+)\s*$")
+
+
+def printed(text):
+    """Every "name = number" line of an ngspice log; a name printed twice or an unreadable number fails."""
+    values = {}
+    for line in text.splitlines():
+        found = PRINTED.match(line)
+        if not found:
+            continue
+        name, number = found.groups()
+        try:
+            value = float(number)
+        except ValueError:
+            raise ValueError(f"unreadable number for {name}: {number}") from None
+        if name in values:
+            raise ValueError(f"{name} is printed twice")
+        values[name] = value
+    return values
 
 
 def run_folder():

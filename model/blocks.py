@@ -3,9 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.data import read_columns
+from measure.data import printed, read_columns
 from measure.signal import REFERENCE_PERIOD
-from model.spice import ROOT, printed, run
+from model.spice import ROOT, run
 
 CODES = range(32)
 CENTRE_OFFSET_CODE = 16

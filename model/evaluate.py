@@ -1,7 +1,8 @@
 """Operating points of the compiled model: many cases in one ngspice run, one instance each."""
 from dataclasses import dataclass
 
-from model.spice import OSDI, printed, run
+from measure.data import printed
+from model.spice import OSDI, run
 from trim.codes import HIGH_CURRENT, LOW_CURRENT, pick_codes
 
 # parameters of the model, in the order the bench prints them

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from doc.plots import rst_table
 from measure.data import run_folder
 from measure.signal import endpoint_line, least_squares_deviation
 from model.bench import derive
@@ -52,13 +53,6 @@ def read_log(path):
     return points, figures, complete
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
-    return lines + [""]
-
-
 def record(target, logs):
     """doc record of the corners' logs, a failed corner with the tail of its output."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
@@ -82,12 +76,12 @@ def record(target, logs):
              "predicts for 40 mV/uA, and the model is run at 26 currents from 5 to 30 uA. Gain and intercept",
              "are end-point figures, and the deviation is the largest from the least-squares line as a share",
              "of span, against the specification's 1% of span. Every figure here comes from the model.", "",
-             *table(["Corner", "Gain code", "Offset code", "Gain, mV/uA", "Intercept, V",
-                     "Deviation, % of span", "Result"], rows),
+             *rst_table(["Corner", "Gain code", "Offset code", "Gain, mV/uA", "Intercept, V",
+                         "Deviation, % of span", "Result"], rows), "",
              *(failure + "\n" for failure in failures),
-             *table(["Current, uA", *CORNERS],
-                    [[f"{current * 1e6:.0f}", *(f"{results[name].get(round(current * 1e6), float('nan')):.5f}"
-                                                for name in CORNERS)] for current in CURRENTS])]
+             *rst_table(["Current, uA", *CORNERS],
+                        [[f"{current * 1e6:.0f}", *(f"{results[name].get(round(current * 1e6), float('nan')):.5f}"
+                                                    for name in CORNERS)] for current in CURRENTS])]
     Path(target).write_text("\n".join(lines).rstrip() + "\n")
     return 0 if all(row[-1] == "met" for row in rows) else 1
 

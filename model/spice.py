@@ -7,26 +7,6 @@ from measure.channel import SPICEINIT
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/concorr.osdi"
 
-PRINTED = re.compile(r"^\s*([A-Za-z_][\w.()#\[\]]*)\s*=\s*(\S+)\s*$")
-
-
-def printed(text):
-    """Every "name = number" line of an ngspice log; a name printed twice or an unreadable number fails."""
-    values = {}
-    for line in text.splitlines():
-        found = PRINTED.match(line)
-        if not found:
-            continue
-        name, number = found.groups()
-        try:
-            value = float(number)
-        except ValueError:
-            raise ValueError(f"unreadable number for {name}: {number}") from None
-        if name in values:
-            raise ValueError(f"{name} is printed twice")
-        values[name] = value
-    return values
-
 
 def run(folder, name, lines, temperature=None, analyses=None):
     """Runs one deck in folder and returns its log. An ngspice error, a non-zero exit, an analysis

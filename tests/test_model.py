@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model import blocks, evaluate, linearity, spice, trim_yield
+from measure import data
+from model import blocks, evaluate, linearity, trim_yield
 
 CODES = range(32)
 
@@ -118,11 +119,11 @@ def test_correlation_with_m_inverted_fails():
 
 
 def test_printed_reads_values_and_fails_on_garbage():
-    assert spice.printed("tap_3 = 9.1e3\nnoise\n  string_3 = 1e4\n") == {"tap_3": 9.1e3, "string_3": 1e4}
+    assert data.printed("tap_3 = 9.1e3\nnoise\n  string_3 = 1e4\n") == {"tap_3": 9.1e3, "string_3": 1e4}
     with pytest.raises(ValueError):
-        spice.printed("tap_3 = 9.1e3\ntap_3 = 9.2e3\n")
+        data.printed("tap_3 = 9.1e3\ntap_3 = 9.2e3\n")
     with pytest.raises(ValueError):
-        spice.printed("tap_3 = nine\n")
+        data.printed("tap_3 = nine\n")
 
 
 def test_code_bits_are_least_significant_first():
