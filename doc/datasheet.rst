@@ -101,7 +101,7 @@ Wake-up and READY
    and pulls READY low. Cycles are counted from the first REF rising edge after the reset is
    released; REF must run through the wait, since the count stops with it. Thirty cycles is the
    shortest hold tried after which the TIA swings no further than when settled, at slow_cold with
-   rs = 2 kohm; twenty let the inrush take it past 0.4 V.
+   rs = 2 kohm; twenty let the inrush take it past 0.4 V (Design failures, section Sequencer).
 
 Power-down
    EN low pulls every bias line to its off rail, turns the cascode gate and the ctrl_amp output

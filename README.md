@@ -162,7 +162,7 @@ runs the same trim before its 2.03 ms record of two wake-ups.
 | integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF with Rz = 830 ohm, the hold switch | 46 uA |
 | offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 1 uA |
 | clock_gen | on VDDL: REF receiver, about 3 ns of make-before-break overlap between PHI_S and PHI_M, M and MB, PARK, code complements | 0.2 uA |
-| wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down | none |
+| wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down | leakage only once released, by its schematic: no path conducts with EN high and VDDL valid |
 | sequencer | on VDDL, clocked by REF: rtl/sequencer.sv, mapped by Yosys on the kit's sky130_fd_sc_hd cells; a two-stage synchroniser on RESET_B, HOLD for 30 REF cycles, READY at 75 | below 1 uA, from VDDL |
 
 No block has a second stable state. Every current is a copy of IBIAS, which the bench sinks from a
