@@ -262,3 +262,8 @@ Sequencer's schematic missing in the crossings run (powerdown_current)
    The sequencer's cell named only its gate-level netlist. signoff sim of powerdown and the
    concorr run took it, but signoff run of crossings looked for a schematic at
    netlist/sequencer.spice and stopped the row. The cell now names the gate-level netlist as both.
+
+Powerdown's time-out too close to its run (CI time)
+   With the gate-level sequencer in the macro, powerdown's longest run in the CI run on commit
+   b5ea3d6 was 1.56 minutes at a crossing corner, against a 5-minute time-out that needs three
+   times the run. The time-out is now 10 minutes.
