@@ -265,5 +265,5 @@ Sequencer's schematic missing in the crossings run (powerdown_current)
 
 Powerdown's time-out too close to its run (CI time)
    With the gate-level sequencer in the macro, powerdown's longest run in the CI run on commit
-   b5ea3d6 was 1.56 minutes at a crossing corner, against a 5-minute time-out that needs three
-   times the run. The time-out is now 10 minutes.
+   b5ea3d6 was 1.56 minutes at a crossing corner, so the 5-minute time-out stood only 7% above
+   three times the run. The time-out is now 10 minutes.
