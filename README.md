@@ -106,32 +106,32 @@ signoff/pending, which the test command prints.
 
 ## CI time
 
-The CI run on commit b5ea3d6, the slowest of three, took 18 minutes of wall time and 118.0
-CPU-minutes (user and system time of everything that `.ci/run` started, which it prints last) on
-an 8-core machine of this kind, against the 150 CPU-minutes allowed; the runs on 5de1741 and
-322a79a, with the same spec tables, took 102.5 and 81.2 CPU-minutes. A 2-core machine, which was
-not tried, would need about an hour for 118 CPU-minutes, within CI's 120. Each bench's time below
-is the sum over its runs in that slowest run, and its longest run was measured with every core
-busy; ngspice runs one thread, so a run's wall time is its CPU time, except trim_yield, which runs
-two ngspice sessions at once and may take up to twice its wall time. Both come from the run
-folders. Every time-out is at least three times the longest run. The sequencer's flow runs in
-`make flow` before sign-off, in about one CPU-minute.
+The CI run on commit 008c6ff, the last and the slowest of four, took 19 minutes of wall time and
+121.8 CPU-minutes (user and system time of everything that `.ci/run` started, which it prints
+last) on an 8-core machine of this kind, against the 150 CPU-minutes allowed; the runs on 5de1741,
+322a79a and b5ea3d6, with the same spec tables, took 102.5, 81.2 and 118.0 CPU-minutes. A 2-core
+machine, which was not tried, would need about an hour for 122 CPU-minutes, within CI's 120. Each
+bench's time below is the sum over its runs in the run on 008c6ff, and its longest run was measured
+with every core busy; ngspice runs one thread, so a run's wall time is its CPU time, except
+trim_yield, which runs two ngspice sessions at once and may take up to twice its wall time. Both
+come from the run folders. Every time-out is at least three times the longest run. The sequencer's
+flow runs in `make flow` before sign-off, in about one CPU-minute.
 
 | Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
-| concorr | wakeup | 6 | 46.1 | 7.94 | 30 |
-| concorr | transfer | 11 | 40.5 | 5.46 | 25 |
-| concorr | model | 3 | 4.7 | 1.86 | 10 |
-| concorr | function | 3 | 4.6 | 1.65 | 10 |
-| concorr | trim_yield | 1 | 2.3 | 2.33 | 10 |
-| concorr | five loop benches | 42 | 2.1 | 0.17 | 5 |
-| concorr | powerdown | 1 | 1.5 | 1.50 | 10 |
-| concorr | noise | 1 | 0.3 | 0.27 | 5 |
-| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.03 | 0.02 | 1 |
-| crossings | powerdown | 3 | 4.5 | 1.56 | 10 |
-| crossings | function | 3 | 3.9 | 1.31 | 10 |
-| crossings | five loop benches | 42 | 2.3 | 0.18 | 5 |
-| five drawn blocks | their row benches | 15 | 0.9 | 0.20 | 5 |
+| concorr | wakeup | 6 | 51.5 | 9.01 | 30 |
+| concorr | transfer | 11 | 38.3 | 5.21 | 25 |
+| concorr | model | 3 | 5.0 | 2.12 | 10 |
+| concorr | function | 3 | 4.1 | 1.41 | 10 |
+| concorr | trim_yield | 1 | 2.6 | 2.55 | 10 |
+| concorr | five loop benches | 42 | 2.2 | 0.16 | 5 |
+| concorr | powerdown | 1 | 1.7 | 1.70 | 10 |
+| concorr | noise | 1 | 0.2 | 0.24 | 5 |
+| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.02 | 0.02 | 1 |
+| crossings | powerdown | 3 | 4.4 | 1.52 | 10 |
+| crossings | function | 3 | 4.1 | 1.41 | 10 |
+| crossings | five loop benches | 42 | 2.2 | 0.16 | 5 |
+| five drawn blocks | their row benches | 15 | 0.9 | 0.19 | 5 |
 
 The transfer bench trims at 1.8 V and 27 C and then holds the codes, at each corner for six
 currents and in each mismatch sample for the end points at 1.62 V, -10 C and 1.98 V, 70 C.
