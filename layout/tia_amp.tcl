@@ -180,18 +180,21 @@ foreach {name type w l columns gates jog} {
 set pmos_width [expr {$cursor - 0.3}]
 rect nwell -0.18 [expr {-$tallest - 0.18}] [expr {$pmos_width + 0.18}] 0.18
 
-# nulling resistor beside the output devices, outside the n-well
+# nulling resistor beside the output devices, outside the n-well; its top contact stays level
+# with the row whatever its length
+set rzero_length 16
 set resistor_x [expr {$pmos_width + 2.5}]
-set resistor_y -6.73
-generate tia_amp_rzero res_high_po_0p69 {w 0.69 l 8 guard 1 viagb 100} $row
+set resistor_y [expr {-1.73 - $rzero_length / 2.0}]
+set contact [expr {$rzero_length / 2.0 + 1.0}]
+generate tia_amp_rzero res_high_po_0p69 [list w 0.69 l $rzero_length guard 1 viagb 100] $row
 place tia_amp_rzero $resistor_x $resistor_y
-via1 $resistor_x [expr {$resistor_y - 5.0}]
-terminal buffer_miller $resistor_x [expr {$resistor_y - 5.0}] m2 p
-via1 $resistor_x [expr {$resistor_y + 5.0}]
-rect m2 [expr {$resistor_x - 0.13}] [expr {$resistor_y + 4.84}] [expr {$resistor_x + 0.83}] [expr {$resistor_y + 5.16}]
-terminal OUT [expr {$resistor_x + 0.7}] [expr {$resistor_y + 5.0}] m2 p
-via1 [expr {$resistor_x - 0.6}] [expr {$resistor_y - 6.645}]
-terminal VSS [expr {$resistor_x - 0.6}] [expr {$resistor_y - 6.645}] m2 p
+via1 $resistor_x [expr {$resistor_y - $contact}]
+terminal buffer_miller $resistor_x [expr {$resistor_y - $contact}] m2 p
+via1 $resistor_x [expr {$resistor_y + $contact}]
+rect m2 [expr {$resistor_x - 0.13}] [expr {$resistor_y + $contact - 0.16}] [expr {$resistor_x + 0.83}] [expr {$resistor_y + $contact + 0.16}]
+terminal OUT [expr {$resistor_x + 0.7}] [expr {$resistor_y + $contact}] m2 p
+via1 [expr {$resistor_x - 0.6}] [expr {$resistor_y - $contact - 1.645}]
+terminal VSS [expr {$resistor_x - 0.6}] [expr {$resistor_y - $contact - 1.645}] m2 p
 
 # the folding sources sit over the input pair
 cellname create tia_amp
