@@ -3,10 +3,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := bias we_buffer commutator tia_amp gain_ladder
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test unit layout pictures signoff multiplier-offset datasheet logic flow model linearity
+.PHONY: demo python-packages test unit layout pictures signoff multiplier-offset datasheet crossings logic flow model linearity
 
-demo:
+# the function bench simulates the drawn blocks from their GDS, and its measurement imports numpy
+demo: python-packages layout
 	signoff sim $(CONFIG) function --corner typical
+
+python-packages:
+	python3 -m pip install --quiet --disable-pip-version-check numpy
 
 unit:
 	python3 -m pytest -q tests
@@ -82,3 +86,9 @@ BUILD ?= build/signoff
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=\"...\""; exit 1; }
 	python3 -m doc.plots $(BUILD) --run "$(RUN)"
+
+# the crossings record's tables in doc/tables/ from a run of signoff/crossings.toml, such as
+# make crossings BUILD=build/signoff RUN="the CI run on commit 0bfbd4b"
+crossings:
+	@test -n "$(RUN)" || { echo "name the run: make crossings RUN=\"...\""; exit 1; }
+	python3 -m doc.plots $(BUILD) --run "$(RUN)" --crossings

@@ -1,4 +1,5 @@
-"""The datasheet's plots and tables from a sign-off run: python3 -m doc.plots BUILD --run TEXT"""
+"""The datasheet's plots and tables from a sign-off run: python3 -m doc.plots BUILD --run TEXT;
+with --crossings, the crossings record's tables from a run of signoff/crossings.toml"""
 
 import argparse
 import csv
@@ -24,10 +25,12 @@ from trim.wakeup import AWAKE, FIRST_RISE, TOLERANCE
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "concorr.limits.toml"
 CONFIG = ROOT / "signoff" / "concorr.toml"
+CROSSINGS_CONFIG = ROOT / "signoff" / "crossings.toml"
 NETLISTS = ROOT / "netlist"
 DOC = ROOT / "doc"
 TABLES = DOC / "tables"
 CHANNEL = "concorr"
+CROSSINGS = "crossings"
 
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 CONTRIBUTION = re.compile(r"^([a-z ]+): (\S+) nA rms$")
@@ -526,6 +529,162 @@ def block_areas(build, run):
         ["Block", "Area, um2", "Source"], table) + ["", note]
 
 
+def condition_setting(text):
+    """A cell condition's setting, a number where it is one, so that rs=2000 and rs = 2000.0 agree."""
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        return str(text)
+
+
+def parse_where(where):
+    """(corner, {condition: setting}) of a where such as 'slow_passives_low cdl=1e-08 rs=2000'."""
+    corner, *rest = where.split()
+    settings = {}
+    for part in rest:
+        key, sign, text = part.partition("=")
+        if not sign or not key or not text or key in settings:
+            raise ValueError(f"unreadable where {where!r}")
+        settings[key] = condition_setting(text)
+    return corner, settings
+
+
+def where_words(where):
+    """'slow_passives_low cdl=1e-08 rs=2000' in words: 'slow_passives_low, cdl 10 nF, rs 2000 ohm'."""
+    corner, settings = parse_where(where)
+    words = [corner]
+    for key, level in settings.items():
+        if key not in CONDITIONS or isinstance(level, str):
+            raise ValueError(f"unknown condition {key}={level} in {where!r}")
+        scale, unit = CONDITIONS[key]
+        words.append(f"{key} {level * scale:g} {unit}")
+    return ", ".join(words)
+
+
+def where_key(corner, settings):
+    return corner, tuple(sorted(settings.items()))
+
+
+def key_text(key):
+    corner, settings = key
+    return " ".join([corner, *(f"{name}={level:g}" if isinstance(level, float) else f"{name}={level}"
+                               for name, level in settings)])
+
+
+def expected_wheres(spec, corners):
+    """Each corner and combination of cell conditions that signoff runs a row at."""
+    combinations = [{}]
+    for key, levels in sorted(spec.get("at", {}).items()):
+        levels = levels if isinstance(levels, list) else [levels]
+        combinations = [{**done, key: condition_setting(level)} for done in combinations for level in levels]
+    return {where_key(corner, combination) for corner in spec.get("corners", corners) for combination in combinations}
+
+
+def margin(spec, value):
+    """How far a figure lies inside its row's limits, negative outside, as signoff judges a row."""
+    sides = ([value - spec["min"]] if "min" in spec else []) + ([spec["max"] - value] if "max" in spec else [])
+    if not sides:
+        raise ValueError(f"row {spec['name']} has no limit")
+    return min(sides)
+
+
+def margin_words(spec, value):
+    """The margin as a share of the nearer limit, or in the row's unit where that limit is zero."""
+    nearer = min((spec[side] for side in ("min", "max") if side in spec), key=lambda bar: abs(value - bar))
+    if nearer == 0:
+        return f"{margin(spec, value):.3g} {spec.get('unit', '')}".strip()
+    return f"{100 * margin(spec, value) / abs(nearer):.3g} %"
+
+
+def limit_words(spec):
+    if "min" in spec and "max" in spec:
+        words = f"{spec['min']:g} to {spec['max']:g}"
+    elif "min" in spec or "max" in spec:
+        words = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
+    else:
+        raise ValueError(f"row {spec['name']} has no limit")
+    return f"{words} {spec.get('unit', '')}".strip()
+
+
+def crossing_values(build, config):
+    """Each configured row's values from the run's spec/values.csv. A row or where that the
+    configuration has and the run lacks fails, and so does one that the run has twice or alone."""
+    values = read_values(Path(build) / CROSSINGS / "spec" / "values.csv")
+    specs = config.get("spec", [])
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    if not specs or not corners:
+        raise ValueError("the crossings configuration has no [[spec]] or [[corner]]")
+    strays = sorted({value.row for value in values} - {spec["name"] for spec in specs})
+    if strays:
+        raise ValueError(f"values.csv has rows that the configuration lacks: {', '.join(strays)}")
+    rows = {}
+    for spec in specs:
+        if "samples" in spec:
+            raise ValueError(f"row {spec['name']} has mismatch samples, which the record does not show")
+        own = [value for value in values if value.row == spec["name"]]
+        if not own:
+            raise ValueError(f"values.csv has no row {spec['name']}")
+        units = {value.unit for value in own}
+        if units != {spec.get("unit", "")}:
+            raise ValueError(f"row {spec['name']} has unit {units}, the configuration says {spec.get('unit', '')!r}")
+        found = [where_key(*parse_where(value.where)) for value in own]
+        doubled = sorted({key_text(key) for key in found if found.count(key) > 1})
+        if doubled:
+            raise ValueError(f"row {spec['name']} has two values at {', '.join(doubled)}")
+        expected = expected_wheres(spec, corners)
+        lacking = sorted(key_text(key) for key in expected - set(found))
+        extra = sorted(key_text(key) for key in set(found) - expected)
+        if lacking or extra:
+            raise ValueError(f"row {spec['name']}: values.csv lacks {', '.join(lacking) or 'nothing'} "
+                             f"and has {', '.join(extra) or 'nothing'} beyond the configuration")
+        rows[spec["name"]] = own
+    return rows
+
+
+def crossing_corners(config):
+    corners = config.get("corner", [])
+    if not corners:
+        raise ValueError("the crossings configuration has no [[corner]]")
+    rows = []
+    for corner in corners:
+        missing = [key for key in ("name", "process", "vdd", "temp", "res", "cap") if key not in corner]
+        if missing:
+            raise ValueError(f"corner {corner.get('name', '?')} has no {', '.join(missing)}")
+        passives = corner["res"] if corner["res"] == corner["cap"] else f"{corner['res']} and {corner['cap']}"
+        rows.append([corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C", passives])
+    return ["Generated by doc/plots.py (make crossings) from the corners of signoff/crossings.toml.", ""] + rst_table(
+        ["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors"], rows)
+
+
+def crossing_rows(build, run, config):
+    """Each row's worst and best figure by its margin to the limits, where the worst lies, and the
+    row's status, from a run of the crossings configuration."""
+    spec_folder = Path(build) / CROSSINGS / "spec"
+    values = crossing_values(build, config)
+    rows = []
+    missed = []
+    for spec in config["spec"]:
+        own = values[spec["name"]]
+        worst = min(own, key=lambda value: margin(spec, value.value))
+        best = max(own, key=lambda value: margin(spec, value.value))
+        unit = spec.get("unit", "")
+        about = spec.get("about", spec["name"])
+        state = ("met" if margin(spec, worst.value) >= 0 else "missed") + " (stretch)" * bool(spec.get("stretch"))
+        if state.startswith("missed"):
+            missed.append(f"{about} at {where_words(worst.where)}")
+        rows.append([about, limit_words(spec), f"{worst.value:.5g} {unit}".strip(), where_words(worst.where),
+                     f"{best.value:.5g} {unit}".strip(), margin_words(spec, worst.value),
+                     row_netlist(spec_folder, spec, own), state])
+    if missed:
+        summary = f"{len(missed)} of {len(rows)} rows missed: {'; '.join(missed)}."
+    else:
+        summary = "The row was met." if len(rows) == 1 else f"Each of the {len(rows)} rows was met."
+    note = (f"Generated by doc/plots.py (make crossings) from the rows of signoff/crossings.toml and from "
+            f"spec/values.csv and the run folders of the crossings configuration in {run}.")
+    return [note, ""] + rst_table(["Row", "Limit", "Worst", "Where", "Best", "Margin", "Netlist", "Status"], rows,
+                                  [26, 12, 10, 18, 10, 7, 9, 8]) + ["", summary]
+
+
 def save(figure, path, run, source):
     """Writes a figure as a palette PNG, which keeps it small, with its run in the text chunks."""
     from PIL import Image, PngImagePlugin
@@ -688,8 +847,19 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="the datasheet's plots and tables from a sign-off run")
     parser.add_argument("build", nargs="?", default="build/signoff", help="the run's build/signoff folder")
     parser.add_argument("--run", required=True, help="the run, in words, as the tables name it")
+    parser.add_argument("--crossings", action="store_true",
+                        help="the crossings record's tables from a run of signoff/crossings.toml, in place of the datasheet's")
     options = parser.parse_args(arguments)
     build = Path(options.build)
+    if options.crossings:
+        if not (build / CROSSINGS / "spec").is_dir():
+            raise FileNotFoundError(f"no {CROSSINGS}/spec in {build}")
+        config = read_config(CROSSINGS_CONFIG)
+        rows = crossing_rows(build, options.run, config)
+        TABLES.mkdir(exist_ok=True)
+        write(TABLES / "crossings_corners.rst", crossing_corners(config))
+        write(TABLES / "crossings_rows.rst", rows)
+        return
     if not (build / CHANNEL / "spec").is_dir():
         raise FileNotFoundError(f"no {CHANNEL}/spec in {build}")
     limits = read_limits()

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -210,3 +212,116 @@ def test_a_row_whose_run_folder_is_missing_fails(tmp_path):
     build = small_build(tmp_path, limits, "tia_swing,fast_hot,0.3,V,schematic\n")
     with pytest.raises(FileNotFoundError):
         plots.characteristics(build, "a run", limits)
+
+
+CROSSINGS_VALUES = Path(__file__).parent / "cases" / "crossings_values.csv"
+
+
+def crossings_build(tmp_path, text=None):
+    """A crossings run folder with the case's values, or the given text, and a cell netlist in each
+    run folder that the values name."""
+    text = CROSSINGS_VALUES.read_text() if text is None else text
+    spec = tmp_path / "crossings" / "spec"
+    write(spec / "values.csv", text)
+    config = plots.read_config(plots.CROSSINGS_CONFIG)
+    benches = {row["name"]: plots.bench_of(row) for row in config["spec"]}
+    for line in text.splitlines()[1:]:
+        row, where = line.split(",")[:2]
+        if row in benches:
+            cells = SCHEMATIC_CELLS if benches[row] == "loop_integrator" else EXTRACTED_CELLS + SCHEMATIC_CELLS
+            write(spec / benches[row] / plots.folder_of(where) / "cells.spice", cells)
+    return tmp_path, config
+
+
+def row_cells(lines, about):
+    start = lines.index(f"   * - {about}")
+    return [line.removeprefix("     - ") for line in lines[start + 1:start + 8]]
+
+
+def test_crossings_record_of_a_run(tmp_path):
+    build, config = crossings_build(tmp_path)
+    lines = plots.crossing_rows(build, "a run on commit 1234567", config)
+    assert "crossings configuration in a run on commit 1234567." in lines[0]
+    assert row_cells(lines, "Supply current in power-down, bench pins excluded") == \
+        ["at most 100 nA", "81.306 nA", "fast_passives_high", "0.52277 nA", "18.7 %", "partly extracted", "met"]
+    # two-sided: the worst is the figure nearer a limit, the best the one farthest from both
+    gain = row_cells(lines, "Gain from 5 and 20 uA, default codes, within reach of the gain trim")
+    assert gain[:5] == ["32 to 48 mV/uA", "33.414 mV/uA", "slow_passives_low", "36.87 mV/uA", "4.42 %"]
+    cascode = row_cells(lines, "Phase margin, regulated-cascode loop")
+    assert cascode[1:5] == ["60.42 deg", "slow_passives_low, cdl 10 nF, rs 2000 ohm", "86.94 deg", "9.85 %"]
+    assert row_cells(lines, "Phase margin, integrator op-amp loop")[5] == "schematic"
+    assert lines[-1] == f"Each of the {len(config['spec'])} rows was met."
+    corners = "\n".join(plots.crossing_corners(config))
+    assert "   * - fast_passives_high\n     - ff\n     - 1.98 V\n     - 70 C\n     - high" in corners
+
+
+def test_crossings_worst_in_either_order(tmp_path):
+    header, *rows = CROSSINGS_VALUES.read_text().splitlines()
+    build, config = crossings_build(tmp_path / "forward")
+    forward = plots.crossing_rows(build, "a run", config)
+    build, config = crossings_build(tmp_path / "backward", "\n".join([header, *rows[::-1]]) + "\n")
+    backward = plots.crossing_rows(build, "a run", config)
+    assert forward == backward
+    swing = row_cells(forward, "Largest TIA output swing from mid-rail over one reference period at 30 uA")
+    assert swing[1:4] == ["0.39366 V", "fast_passives_high", "0.29512 V"]
+
+
+def test_crossings_missed_row_is_named(tmp_path):
+    text = CROSSINGS_VALUES.read_text().replace("tia_swing,fast_hot_low_supply,0.33012", "tia_swing,fast_hot_low_supply,0.41")
+    build, config = crossings_build(tmp_path, text)
+    lines = plots.crossing_rows(build, "a run", config)
+    assert row_cells(lines, "Largest TIA output swing from mid-rail over one reference period at 30 uA")[1:] == \
+        ["0.41 V", "fast_hot_low_supply", "0.29512 V", "-2.5 %", "partly extracted", "missed"]
+    assert lines[-1].startswith("1 of 8 rows missed: Largest TIA output swing")
+
+
+def without(text, prefix):
+    return "".join(line + "\n" for line in text.splitlines() if not line.startswith(prefix))
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: without(text, "powerdown_current,"),
+    lambda text: without(text, "stability_tia,slow_passives_low cdl=4e-08 rs=2000,"),
+    lambda text: without(text, "tia_swing,fast_passives_high,"),
+    lambda text: text + "tia_swing,fast_passives_high,0.3,V,configured\n",
+    lambda text: text + "gain,typical,39.64,mV/uA,configured\n",
+    lambda text: text + "tia_swing,typical,0.3,V,configured\n",
+    lambda text: text.replace("stability_tia_buffer,fast_hot_low_supply,", "stability_tia_buffer,fast_hot_low_supply rs=500,"),
+    lambda text: text.replace("0.39366,V", "0.39366,mV"),
+    lambda text: text.replace("0.39366", "0.39.366"),
+    lambda text: "",
+])
+def test_crossings_fail_on_a_missing_or_garbled_run(tmp_path, change):
+    build, config = crossings_build(tmp_path, change(CROSSINGS_VALUES.read_text()))
+    with pytest.raises(ValueError):
+        plots.crossing_rows(build, "a run", config)
+
+
+def test_crossings_fail_on_a_row_that_the_run_lacks(tmp_path):
+    build, config = crossings_build(tmp_path)
+    config["spec"].append({"name": "powerdown_vddl", "figure": "powerdown.vddl_pd_v", "max": 0.1, "unit": "V",
+                           "about": "VDDL in power-down"})
+    with pytest.raises(ValueError, match="no row powerdown_vddl"):
+        plots.crossing_rows(build, "a run", config)
+
+
+def test_crossings_fail_without_values_or_run_folders(tmp_path):
+    build, config = crossings_build(tmp_path)
+    (build / "crossings" / "spec" / "powerdown" / "fast_passives_high" / "cells.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        plots.crossing_rows(build, "a run", config)
+    (build / "crossings" / "spec" / "values.csv").unlink()
+    with pytest.raises(FileNotFoundError):
+        plots.crossing_rows(build, "a run", config)
+    with pytest.raises(FileNotFoundError):
+        plots.main([str(tmp_path / "nothing"), "--run", "a run", "--crossings"])
+
+
+def test_margin_of_one_and_two_sided_rows():
+    assert plots.margin({"name": "swing", "max": 0.4}, 0.3) == pytest.approx(0.1)
+    assert plots.margin({"name": "margin", "min": 55}, 50) == pytest.approx(-5)
+    assert plots.margin({"name": "gain", "min": 32, "max": 48}, 46) == pytest.approx(2)
+    assert plots.margin({"name": "gain", "min": 32, "max": 48}, 33) == pytest.approx(1)
+    assert plots.margin_words({"name": "failures", "max": 0, "unit": ""}, 2) == "-2"
+    with pytest.raises(ValueError):
+        plots.margin({"name": "reported"}, 1)

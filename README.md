@@ -17,6 +17,16 @@ integrator gives VOUT = 0.1 V + 40 mV/uA x I, that is 0.3 to 1.3 V, and a 5-bit 
        [bias] from IBIAS feeds every block; EN powers all down, floats WE, RE, CE and switches VDDL
 ```
 
+## Start
+
+On a machine of this kind, with the tools and the kit that `.ci/run` checks for, two commands from
+a clean clone, each installing the Python packages it uses from PyPI:
+
+| Command | What it does |
+|---|---|
+| `make demo` | installs numpy, draws the five blocks into build/layout and runs the channel at the typical corner |
+| `bash .ci/run` | installs numpy, scipy and pytest and runs the tests, `make test` |
+
 ## Results
 
 From signoff's spec tables of the CI run in a clean clone on commit 5de1741, 2026-12-24, which ended
@@ -91,7 +101,7 @@ signoff/pending, which the test command prints.
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs the channel at the typical corner and prints its transfer (VOUT at 5, 20 and 30 uA, gain, intercept, active power, TIA swing, ripple) |
+| `make demo` | runs the function bench at the typical corner and prints the channel's transfer (VOUT at 5, 20 and 30 uA, gain, intercept, active power, TIA swing, ripple) |
 | `make flow` | runs the wake sequencer through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate, into build/flow, whose reports the logic_flow bench reads |
 | `make logic` | maps rtl/sequencer.sv on the kit's cells with Yosys and writes the gate-level SPICE that the macro benches run, build/logic/sequencer.spice |
 | `make layout` | builds build/layout/BLOCK.gds of the five drawn blocks from their scripts |
@@ -100,9 +110,8 @@ signoff/pending, which the test command prints.
 | `make model` | compiles the channel's Verilog-A model, model/concorr.va, to build/model/concorr.osdi with OpenVAF |
 | `make linearity` | a sweep outside CI: the model at 26 currents from 5 to 30 uA at each corner, with its parameters from that corner's block simulations, recorded in the document Linearity on the model, failures too |
 | `make datasheet BUILD=... RUN="..."` | remakes the datasheet's tables in doc/tables/ and its plots from a sign-off run's spec/values.csv and run folders |
+| `make crossings BUILD=... RUN="..."` | remakes the tables of the document Crossings in doc/tables/ from signoff/crossings.toml and a sign-off run of it |
 | `make multiplier-offset` | a block sweep outside CI: the multiplier's unchopped mirror offset at P over 40 mismatch seeds at typical, against its 25 nA sigma budget |
-
-`.ci/run` installs numpy, scipy and pytest from PyPI and calls `make test`.
 
 ## CI time
 
