@@ -25,7 +25,10 @@ a clean clone, each installing the Python packages it uses from PyPI:
 | Command | What it does |
 |---|---|
 | `make demo` | installs numpy, draws the five blocks into build/layout and runs the channel at the typical corner, in about 80 s |
-| `bash .ci/run` | installs numpy, scipy and pytest and runs the tests, `make test` |
+| `bash .ci/run` | installs numpy and pytest and runs the tests, `make test` |
+
+The specification names numpy and scipy for the trim procedure. The trim and every measurement
+need numpy alone, so scipy is not installed.
 
 ## Results
 
