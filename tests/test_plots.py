@@ -166,10 +166,10 @@ def test_device_footprint_of_a_known_block(tmp_path):
         plots.device_footprint(netlist)
 
 
-def small_build(tmp_path, limits, values):
+def small_build(tmp_path, limits, values, own=()):
     spec = tmp_path / "concorr" / "spec"
     write(spec / "values.csv", HEADER + values)
-    rows = "".join(f"| {row['about']} | not measured |\n" for row in limits["spec"])
+    rows = "".join(f"| {row['about']} | not measured |\n" for row in [*limits["spec"], *own])
     write(spec / "table.md", "| Row | Status |\n|---|---|\n" + rows)
     for corner in ("typical", "slow_cold"):
         write(spec / "function" / corner / "cells.spice", EXTRACTED_CELLS + SCHEMATIC_CELLS)
@@ -210,3 +210,53 @@ def test_a_row_whose_run_folder_is_missing_fails(tmp_path):
     build = small_build(tmp_path, limits, "tia_swing,fast_hot,0.3,V,schematic\n")
     with pytest.raises(FileNotFoundError):
         plots.characteristics(build, "a run", limits)
+
+
+def test_characteristics_hold_the_project_rows(tmp_path):
+    limits = plots.read_limits()
+    own = plots.project_rows(limits, plots.read_config())
+    assert "powerdown_budget" in [row["name"] for row in own]
+    assert not {row["name"] for row in own} & {row["name"] for row in limits["spec"]}
+    values = "powerdown_budget,fast_hot,0.8915,nA,schematic\n"
+    build = small_build(tmp_path, limits, values, own)
+    write(build / "concorr" / "spec" / "powerdown" / "fast_hot" / "cells.spice", SCHEMATIC_CELLS)
+    table, _ = plots.characteristics(build, "a run", limits, own)
+    assert "against the plan's budget\n     - fast_hot\n     -\n     -\n     - 0.8915" in "\n".join(table)
+    with pytest.raises(ValueError):
+        plots.characteristics(build, "a run", limits)
+
+
+POWERDOWN_LOG = ("idd_na = 1.0\nvddl_pd_v = 0.014\nref_na = 0.02\nidd_{first}_na = {one}\n"
+                 "idd_{second}_na = {two}\nidd_header_na = 0.1\nvddl_clock_gen_na = 0.08\n"
+                 "vddl_sequencer_na = 0.02\n")
+
+
+def powerdown_log(tmp_path, **fields):
+    return write(tmp_path / "concorr" / "spec" / "powerdown" / "fast_hot" / "command.log",
+                 POWERDOWN_LOG.format(**fields))
+
+
+def test_powerdown_split_largest_first_in_either_order(tmp_path):
+    for first, one, second, two in (("bias", 0.3, "wake_reset", 0.6), ("wake_reset", 0.6, "bias", 0.3)):
+        powerdown_log(tmp_path, first=first, one=one, second=second, two=two)
+        text = "\n".join(plots.powerdown_split(tmp_path, "a run"))
+        assert text.index("* - wake_reset\n     - VDD\n     - 0.6\n     - 60") < text.index("* - bias\n     - VDD\n     - 0.3\n     - 30")
+        assert "* - VDDL header\n     - VDD\n     - 0.1\n     - 10" in text
+        assert "* - clock_gen\n     - VDDL, from the header\n     - 0.08" in text
+        assert "* - total\n     - VDD\n     - 1\n     - 100" in text
+
+
+def test_powerdown_split_must_add_up_and_be_complete(tmp_path):
+    powerdown_log(tmp_path, first="bias", one=0.3, second="wake_reset", two=1.2)
+    with pytest.raises(ValueError):
+        plots.powerdown_split(tmp_path, "a run")
+    path = powerdown_log(tmp_path, first="bias", one=0.3, second="wake_reset", two=0.6)
+    path.write_text(path.read_text().replace("idd_header_na", "idd_heater_na"))
+    with pytest.raises(ValueError):
+        plots.powerdown_split(tmp_path, "a run")
+    path.write_text(path.read_text().replace("idd_na = 1.0", "idd_na = 1.0.0"))
+    with pytest.raises(ValueError):
+        plots.powerdown_split(tmp_path, "a run")
+    path.unlink()
+    with pytest.raises(FileNotFoundError):
+        plots.powerdown_split(tmp_path, "a run")
