@@ -107,7 +107,13 @@ Power-down
    EN low pulls every bias line to its off rail, turns the cascode gate and the ctrl_amp output
    devices off, switches VDDL off at the header and pulls READY low. WE, RE and CE float, so the
    cell relaxes, and each wake-up starts from a relaxed cell. Every input driven from VDDL is
-   clamped to its off level inside its block.
+   clamped to its off level inside its block. With REF running, VDDL stays discharged and the REF
+   pin meets gates only. wake_reset, the one block left powered, is built of 0.5 um devices
+   wherever a device is off. The powerdown bench splits the supply current by block with an
+   ammeter in each block's supply, in a copy of the macro's levels that it writes at run time; the
+   header's share is what it feeds VDDL, where clock_gen and the sequencer take it.
+
+   .. include:: tables/powerdown.rst
 
 Trim
 ----

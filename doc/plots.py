@@ -437,11 +437,14 @@ def powerdown_split(build, run, corner="fast_hot"):
     added = sum(supply.values())
     if abs(added - total) > 0.01 * total + 1e-3:
         raise ValueError(f"{path}: the blocks add up to {added:.4g} nA, the total is {total:.4g} nA")
-    rows = [["VDDL header" if block == "header" else block, "VDD", number(value), f"{100 * value / total:.0f}"]
-            for block, value in sorted(supply.items(), key=lambda item: -item[1])]
-    rows += [[block, "VDDL, from the header", number(value), ""]
+    def picoamperes(value):
+        return f"{abs(value) if abs(value) < 5e-4 else value:.3f}"
+
+    rows = [["VDDL header" if block == "header" else block, "VDD", picoamperes(value),
+             f"{100 * value / total:.0f}"] for block, value in sorted(supply.items(), key=lambda item: -item[1])]
+    rows += [[block, "VDDL, from the header", picoamperes(value), ""]
              for block, value in sorted(logic.items(), key=lambda item: -item[1])]
-    rows.append(["total", "VDD", number(total), "100"])
+    rows.append(["total", "VDD", picoamperes(total), "100"])
     return generated_note([f"the powerdown bench's log at {corner}"], run) + rst_table(
         ["Block", "Supply", "nA", "Share of the total, %"], rows)
 

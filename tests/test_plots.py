@@ -240,10 +240,11 @@ def test_powerdown_split_largest_first_in_either_order(tmp_path):
     for first, one, second, two in (("bias", 0.3, "wake_reset", 0.6), ("wake_reset", 0.6, "bias", 0.3)):
         powerdown_log(tmp_path, first=first, one=one, second=second, two=two)
         text = "\n".join(plots.powerdown_split(tmp_path, "a run"))
-        assert text.index("* - wake_reset\n     - VDD\n     - 0.6\n     - 60") < text.index("* - bias\n     - VDD\n     - 0.3\n     - 30")
-        assert "* - VDDL header\n     - VDD\n     - 0.1\n     - 10" in text
-        assert "* - clock_gen\n     - VDDL, from the header\n     - 0.08" in text
-        assert "* - total\n     - VDD\n     - 1\n     - 100" in text
+        assert text.index("* - wake_reset\n     - VDD\n     - 0.600\n     - 60") < \
+            text.index("* - bias\n     - VDD\n     - 0.300\n     - 30")
+        assert "* - VDDL header\n     - VDD\n     - 0.100\n     - 10" in text
+        assert "* - clock_gen\n     - VDDL, from the header\n     - 0.080" in text
+        assert "* - total\n     - VDD\n     - 1.000\n     - 100" in text
 
 
 def test_powerdown_split_must_add_up_and_be_complete(tmp_path):
