@@ -168,10 +168,10 @@ def test_device_footprint_of_a_known_block(tmp_path):
         plots.device_footprint(netlist)
 
 
-def small_build(tmp_path, limits, values):
+def small_build(tmp_path, limits, values, own=()):
     spec = tmp_path / "concorr" / "spec"
     write(spec / "values.csv", HEADER + values)
-    rows = "".join(f"| {row['about']} | not measured |\n" for row in limits["spec"])
+    rows = "".join(f"| {row['about']} | not measured |\n" for row in [*limits["spec"], *own])
     write(spec / "table.md", "| Row | Status |\n|---|---|\n" + rows)
     for corner in ("typical", "slow_cold"):
         write(spec / "function" / corner / "cells.spice", EXTRACTED_CELLS + SCHEMATIC_CELLS)
@@ -243,7 +243,7 @@ def test_crossings_record_of_a_run(tmp_path):
     lines = plots.crossing_rows(build, "a run on commit 1234567", config)
     assert "crossings configuration in a run on commit 1234567." in lines[0]
     assert row_cells(lines, "Supply current in power-down, bench pins excluded") == \
-        ["at most 100 nA", "81.306 nA", "fast_passives_high", "0.52277 nA", "18.7 %", "partly extracted", "met"]
+        ["at most 100 nA", "0.8955 nA", "fast_passives_high", "0.3719 nA", "99.1 %", "partly extracted", "met"]
     # two-sided: the worst is the figure nearer a limit, the best the one farthest from both
     gain = row_cells(lines, "Gain from 5 and 20 uA, default codes, within reach of the gain trim")
     assert gain[:5] == ["32 to 48 mV/uA", "33.414 mV/uA", "slow_passives_low", "36.87 mV/uA", "4.42 %"]
@@ -272,7 +272,7 @@ def test_crossings_missed_row_is_named(tmp_path):
     lines = plots.crossing_rows(build, "a run", config)
     assert row_cells(lines, "Largest TIA output swing from mid-rail over one reference period at 30 uA")[1:] == \
         ["0.41 V", "fast_hot_low_supply", "0.29512 V", "-2.5 %", "partly extracted", "missed"]
-    assert lines[-1].startswith("1 of 8 rows missed: Largest TIA output swing")
+    assert lines[-1].startswith("1 of 11 rows missed: Largest TIA output swing")
 
 
 def without(text, prefix):
@@ -299,9 +299,9 @@ def test_crossings_fail_on_a_missing_or_garbled_run(tmp_path, change):
 
 def test_crossings_fail_on_a_row_that_the_run_lacks(tmp_path):
     build, config = crossings_build(tmp_path)
-    config["spec"].append({"name": "powerdown_vddl", "figure": "powerdown.vddl_pd_v", "max": 0.1, "unit": "V",
-                           "about": "VDDL in power-down"})
-    with pytest.raises(ValueError, match="no row powerdown_vddl"):
+    config["spec"].append({"name": "powerdown_ready", "figure": "powerdown.ready_v", "max": 0.1, "unit": "V",
+                           "about": "READY in power-down"})
+    with pytest.raises(ValueError, match="no row powerdown_ready"):
         plots.crossing_rows(build, "a run", config)
 
 
@@ -325,3 +325,54 @@ def test_margin_of_one_and_two_sided_rows():
     assert plots.margin_words({"name": "failures", "max": 0, "unit": ""}, 2) == "-2"
     with pytest.raises(ValueError):
         plots.margin({"name": "reported"}, 1)
+
+
+def test_characteristics_hold_the_project_rows(tmp_path):
+    limits = plots.read_limits()
+    own = plots.project_rows(limits, plots.read_config())
+    assert "powerdown_budget" in [row["name"] for row in own]
+    assert not {row["name"] for row in own} & {row["name"] for row in limits["spec"]}
+    values = "powerdown_budget,fast_hot,0.8915,nA,schematic\n"
+    build = small_build(tmp_path, limits, values, own)
+    write(build / "concorr" / "spec" / "powerdown" / "fast_hot" / "cells.spice", SCHEMATIC_CELLS)
+    table, _ = plots.characteristics(build, "a run", limits, own)
+    assert "against the plan's budget\n     - fast_hot\n     -\n     -\n     - 0.8915" in "\n".join(table)
+    with pytest.raises(ValueError):
+        plots.characteristics(build, "a run", limits)
+
+
+POWERDOWN_LOG = ("idd_na = 1.0\nvddl_pd_v = 0.014\nref_na = 0.02\nidd_{first}_na = {one}\n"
+                 "idd_{second}_na = {two}\nidd_header_na = 0.1\nvddl_clock_gen_na = 0.08\n"
+                 "vddl_sequencer_na = 0.02\n")
+
+
+def powerdown_log(tmp_path, **fields):
+    return write(tmp_path / "concorr" / "spec" / "powerdown" / "fast_hot" / "command.log",
+                 POWERDOWN_LOG.format(**fields))
+
+
+def test_powerdown_split_largest_first_in_either_order(tmp_path):
+    for first, one, second, two in (("bias", 0.3, "wake_reset", 0.6), ("wake_reset", 0.6, "bias", 0.3)):
+        powerdown_log(tmp_path, first=first, one=one, second=second, two=two)
+        text = "\n".join(plots.powerdown_split(tmp_path, "a run"))
+        assert text.index("* - wake_reset\n     - VDD\n     - 0.600\n     - 60") < \
+            text.index("* - bias\n     - VDD\n     - 0.300\n     - 30")
+        assert "* - VDDL header\n     - VDD\n     - 0.100\n     - 10" in text
+        assert "* - clock_gen\n     - VDDL, from the header\n     - 0.080" in text
+        assert "* - total\n     - VDD\n     - 1.000\n     - 100" in text
+
+
+def test_powerdown_split_must_add_up_and_be_complete(tmp_path):
+    powerdown_log(tmp_path, first="bias", one=0.3, second="wake_reset", two=1.2)
+    with pytest.raises(ValueError):
+        plots.powerdown_split(tmp_path, "a run")
+    path = powerdown_log(tmp_path, first="bias", one=0.3, second="wake_reset", two=0.6)
+    path.write_text(path.read_text().replace("idd_header_na", "idd_heater_na"))
+    with pytest.raises(ValueError):
+        plots.powerdown_split(tmp_path, "a run")
+    path.write_text(path.read_text().replace("idd_na = 1.0", "idd_na = 1.0.0"))
+    with pytest.raises(ValueError):
+        plots.powerdown_split(tmp_path, "a run")
+    path.unlink()
+    with pytest.raises(FileNotFoundError):
+        plots.powerdown_split(tmp_path, "a run")
