@@ -17,6 +17,9 @@ AWAKE = 1.0e-3
 ASLEEP = 10e-6
 SECOND_RISE = FIRST_RISE + AWAKE + ASLEEP
 
+# the first wake-up counts as one from a discharged VDDL only if VDDL is below this as EN rises
+DISCHARGED = 0.1
+
 # each wake-up is read against the period mean at its own end, 1 ms after EN, when VOUT has been
 # within the tolerance for some 300 us; a clipped or wrong final level must fail, because a flat
 # clipped output settles early
@@ -29,6 +32,14 @@ STEP = 250e-9
 
 PROBES = ["v(xchip.HOLD)", "v(READY)", "v(xchip.xreadout.OUT)", "v(VMID)", "v(xchip.VDDL)",
           "v(xchip.RESET_B)"]
+
+
+def just_before(time, value, at):
+    """value at the last sample before at."""
+    earlier = np.asarray(time) < at
+    if not np.any(earlier):
+        raise RuntimeError(f"the record holds no sample before {at * 1e6:g} us")
+    return float(np.asarray(value)[earlier][-1])
 
 
 def wake(time, vout, hold, ready, swing, supply, rise, end):
@@ -73,6 +84,13 @@ def main():
         raise RuntimeError("the record holds no sample while EN is low")
     print(f"codes {trim.gain_code} and {trim.offset_code}; VDDL falls to {vddl[asleep].min():.3f} V "
           f"while EN is low for {ASLEEP * 1e6:g} us")
+    first_vddl = just_before(time, vddl, FIRST_RISE)
+    print(f"vddl_first_rise_v = {first_vddl:.4g}")
+    print(f"vddl_second_rise_v = {just_before(time, vddl, SECOND_RISE):.4g}")
+    if not first_vddl < DISCHARGED:
+        print(f"error: VDDL is {first_vddl:.4g} V as EN first rises, not discharged (below {DISCHARGED:g} V)",
+              file=sys.stderr)
+        sys.exit(1)
     wakes = [wake(time, vout, hold, ready, np.abs(out - vmid), supply, rise, end)
              for rise, end in ((FIRST_RISE, fall), (SECOND_RISE, record))]
     for name, figures in zip(("discharged", "partly discharged"), wakes):
