@@ -5,6 +5,7 @@ import pytest
 
 from trim import codes
 from measure.channel import read_capture
+from trim.wakeup import just_before
 
 CASES = Path(__file__).parent / "cases"
 
@@ -156,3 +157,12 @@ def test_point_still_unsettled_after_a_second_run_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_RES", "typical")
     with pytest.raises(RuntimeError, match="after a second run"):
         transfer.settled(FakeChannel([0.6e-3, 0.1e-3], [-0.6e-3]), points(), 1.8, 27.0)
+
+
+def test_value_just_before_a_rise_is_the_last_earlier_sample():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-6
+    vddl = np.array([0.0, 0.05, 1.8, 1.6])
+    assert just_before(time, vddl, 2e-6) == 0.05
+    assert just_before(time, vddl, 3.5e-6) == 1.6
+    with pytest.raises(RuntimeError, match="no sample before"):
+        just_before(time, vddl, 0.0)
