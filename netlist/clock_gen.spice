@@ -5,8 +5,8 @@
 * reference receiver, the one load on the REF pin
 xreceive_n reference_b REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xreceive_p reference_b REF VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xsharpen_n reference reference_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the receiver, drives every reference load
-xsharpen_p reference reference_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xsharpen_n reference reference_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ four times the receiver, drives every reference load; its delay is MB's lag behind M
+xsharpen_p reference reference_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
 * overlap delay, about 4 ns
 * long channels set the make-before-break overlap of the commutator
