@@ -336,7 +336,7 @@ def test_characteristics_hold_the_project_rows(tmp_path):
     build = small_build(tmp_path, limits, values, own)
     write(build / "concorr" / "spec" / "powerdown" / "fast_hot" / "cells.spice", SCHEMATIC_CELLS)
     table, _ = plots.characteristics(build, "a run", limits, own)
-    assert "against the plan's budget\n     - fast_hot\n     -\n     -\n     - 0.8915" in "\n".join(table)
+    assert "within the 5 nA budget\n     - fast_hot\n     -\n     -\n     - 0.8915" in "\n".join(table)
     with pytest.raises(ValueError):
         plots.characteristics(build, "a run", limits)
 

@@ -7,3 +7,4 @@
 | capture_garbled.txt | written here | a capture with an unreadable number |
 | capture_one_column.txt | written here | a capture with a missing column |
 | crossings_values.csv | written here in the form of signoff's spec/values.csv, read from a `signoff sim` run of loop_tia_buffer at the three crossings; its three loop_tia_buffer figures are that run's and its power-down figures those of `signoff sim` runs of powerdown at the three crossings on commit 3342d06, the others are made up | the crossings record's tables: worst and best by margin, conditions in words, and missing, doubled or stray rows and wheres |
+| clock_gen_ref_latch.spice | the clock generator at commit a245175, before its internal nets were renamed | a subcircuit whose internal net ref is its REF pin, which the name check must flag |
