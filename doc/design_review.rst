@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the plan, with hand
 calculation and no simulation. A second review of the plan added cases 14 to 17. A review of the
-drawn core and the logic plan added cases 18 to 22, and the review of the first landing added cases
-23 to 27. Each row gives the failing case as found, its severity, the fix, and the test or run that
+drawn core and the logic plan added cases 18 to 22, the review of the first landing added cases
+23 to 27, and a review of the signed-off channel, with ammeters on every block, added cases 28
+to 30. Each row gives the failing case as found, its severity, the fix, and the test or run that
 covers it.
 
 .. list-table::
@@ -194,3 +195,31 @@ covers it.
      - The ngspice start-up lines and the channel run are in measure/channel.py, and trim
        imports measure only.
      - tests/test_layers.py
+   * - 28
+     - clock_gen's internal net ref was its REF pin, since SPICE names are case-blind, so the
+       receiver and the sharpen inverter held the pin as a latch. In power-down with REF running
+       the sharpen pfet's drain junction charged VDDL to 1.98 V at the first edge at fast_hot,
+       and the wakeup bench never woke from a discharged VDDL.
+     - wake-up figure wrong, pin loads the clock
+     - REF meets the receiver's gates only and is buffered once, on nets named reference; no
+       two node names in one scope differ only in case.
+     - tests/test_netlist_names.py over every netlist and bench, with the old clock_gen as a
+       flagged case; powerdown_vddl and powerdown_ref (signoff/concorr.toml and
+       signoff/crossings.toml); the wakeup bench fails unless VDDL is below 0.1 V as EN first
+       rises
+   * - 29
+     - 74.5 nA of the 75.6 nA power-down current at fast_hot flowed in wake_reset, whose
+       minimum-length pfets are off and powered there, against 10 nA for the header, the dead
+       logic and wake_reset together.
+     - budget overrun
+     - Every device of wake_reset that is off in power-down is 0.5 um long; the threshold pfet,
+       on in power-down, stays short to keep the release point.
+     - powerdown_budget at 5 nA (fast_hot in signoff/concorr.toml, every crossing in
+       signoff/crossings.toml); the powerdown bench's split by block, tabulated in the datasheet
+   * - 30
+     - The crossings record gave 1.27 nA of power-down current at fast_passives_high from an
+       older run, while the signed-off run gave 75.6 nA.
+     - document wrong
+     - The record's tables are generated from a run's spec/values.csv by ``make crossings``,
+       which names the run and fails on a missing or garbled value or row.
+     - tests/test_plots.py; the record's tables, which name their run

@@ -58,6 +58,13 @@ TIA loop at 38 degrees (block deck, typical)
 Buffer loop at 51 degrees at 5 uA (loop_tia_buffer, fast_hot)
    0.3 pF Miller with 1.9 kohm. 0.4 pF with 4.3 kohm gives 66.6 degrees.
 
+Buffer loop at 57.86 degrees on the drawn op-amp (loop_tia_buffer, fast_hot)
+   The extracted tia_amp left the buffer loop 2.86 degrees above its row at 5 uA, where the
+   output device carries the least current and its pole is lowest. The nulling resistor went
+   from 8 to 16 um, which moves its zero ahead of that pole: 68.15 degrees at fast_hot, and the
+   TIA loop's own margin rose from 63.35 to 64.76 degrees at fast_hot_low_supply, each from
+   `signoff sim` of the loop benches on commit 567a673. The resistor fits the old outline.
+
 Buffer loop bench unreadable (loop_tia_buffer)
    Breaking FB with the TIA loop closed leaves the buffer's loop gain below 1 at low frequency,
    because the TIA loop takes over. The bench closes the TIA loop for DC only, through a large
@@ -186,6 +193,42 @@ Bias start-up read 48 us (bias_start)
 
 Channel
 -------
+
+REF pin held by a latch, VDDL charged in power-down (powerdown, fast_hot, commit a245175)
+   clock_gen named its buffered reference ref, which ngspice reads as the REF pin, so the
+   receiver and the sharpen inverter formed a latch on the pin that the REF driver had to
+   overpower. With EN low and REF running, the sharpen pfet's drain junction charged VDDL from
+   2 mV to 1.98 V at the first REF edge, and every wake-up in the wakeup bench started from a
+   charged VDDL. The internal nets are now reference, reference_b and reference_delayed, REF
+   meets only the receiver's gates, and a unit test fails on any two node names in one scope
+   that differ only in case.
+
+MB lagging M after the REF buffer (block deck, three corners)
+   With REF buffered once, MB comes three inverters after the pin and M two, so MB lagged M by
+   40 to 110 ps, more than the 25 to 102 ps that M had lagged MB before. The sharpen inverter is
+   now four times the receiver, which leaves 1 to 61 ps; the make-before-break overlap moved by
+   less than 20 ps. The block deck, clock_gen with its commutator and quad loads, was written
+   while designing and not kept.
+
+wake_reset leaking 74.5 nA in power-down (powerdown, fast_hot)
+   Its 0.15 um pfets that are off in power-down leaked 21 nA (the first squaring inverter) and
+   55 nA (the RESET_B driver), about 30 nA/um at ff and 70 C. Every device that is off in
+   power-down is now 0.5 um long, and the block draws 0.015 nA there in `signoff sim` of powerdown
+   at fast_hot on commit 3342d06.
+
+Release point moved with long channels (block deck, fast_hot)
+   With the threshold pfet also 0.5 um long, a slow VDDL ramp released RESET_B at VDD - 0.92 V
+   instead of VDD - 0.57 V, and eight times its width moved that by only 35 mV. It stays
+   0.15 um long: it conducts in power-down, so its leakage flows only when awake.
+
+Crossings record out of date (document Crossings)
+   Its tables were typed from the run on commit 0bfbd4b and still gave 1.27 nA of power-down
+   current at fast_passives_high after a later run gave 75.6 nA. The tables are now generated
+   from a run's values by ``make crossings``.
+
+Demo stopped in a clean clone (make demo)
+   The demo target simulated the drawn blocks without building their layout, and a fresh
+   machine has no numpy. It now depends on the layout and on a target that installs numpy.
 
 Eta below plan and gain 0.9% low at code 12 (function, typical)
    The TIA's slower settling takes the default-code gain to 39.65 mV/uA. The trim picks code 13

@@ -27,8 +27,9 @@ FINAL_WINDOW = 0.05
 EXPECTED_FINAL = TARGET_INTERCEPT + TARGET_GAIN * HIGH_CURRENT
 
 # the record's step, which caps the time step; REF's edges and the breakpoints of the macro bench
-# resolve the switching
-STEP = 250e-9
+# resolve the switching. The swing after the hold is read from these samples and can miss an
+# edge's peak by a few mV; the function bench's tia_swing resolves it.
+STEP = 500e-9
 
 PROBES = ["v(xchip.HOLD)", "v(READY)", "v(xchip.xreadout.OUT)", "v(VMID)", "v(xchip.VDDL)",
           "v(xchip.RESET_B)"]
