@@ -85,6 +85,7 @@ linearity: model layout
 BUILD ?= build/signoff
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=\"...\""; exit 1; }
+	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	python3 -m doc.plots $(BUILD) --run "$(RUN)"
 
 # the crossings record's tables in doc/tables/ from a run of signoff/crossings.toml, such as

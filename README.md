@@ -24,7 +24,7 @@ a clean clone, each installing the Python packages it uses from PyPI:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs numpy, draws the five blocks into build/layout and runs the channel at the typical corner, in about 80 s |
+| `make demo` | installs numpy, draws the five blocks into build/layout and runs the channel at the typical corner; 79 s in a clean clone of commit c512aaf with an empty HOME and no numpy installed |
 | `bash .ci/run` | installs numpy and pytest and runs the tests, `make test` |
 
 The specification names numpy and scipy for the trim procedure. The trim and every measurement
@@ -32,48 +32,54 @@ need numpy alone, so scipy is not installed.
 
 ## Results
 
-From signoff's spec tables of the CI run in a clean clone on commit 5de1741, 2026-12-24, which ended
+From signoff's spec tables of the CI run in a clean clone on commit 3f2b993, 2026-12-24, which ended
 SIGNOFF PASS for every configuration; the two stretch rows missed gate nothing and stand in
 signoff/pending. The five drawn blocks (bias, we_buffer, commutator, tia_amp, gain_ladder) are
 simulated from their extracted layouts, capacitance only, and the other blocks from their
 schematics with estimated wire loads, so a channel row is partly extracted; a row whose bench holds
 drawn blocks alone is extracted. The sequencer runs as its gate-level netlist on the kit's cells. A
 row with a limit shows its worst over the corners and mismatch samples, a reported row its typical
-value.
+value. The last three rows are the project's own, with limits tighter than the specification's.
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 39.644 mV/uA | typical | partly extracted | met |
-| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.172 mV/uA | fast_hot | partly extracted | met |
-| TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37918 V | slow_cold | partly extracted | met |
-| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.53062 % | fast_hot | partly extracted | met |
-| Gain error after trim, mismatch runs | at most 1 % | 0.62486 % | typical sample 1 | partly extracted | met |
-| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.10377 % | slow_cold | partly extracted | met |
-| Input-referred offset after trim | at most 150 nA | 39.793 nA | fast_hot | partly extracted | met |
-| Input-referred offset after trim, mismatch runs | at most 150 nA | 63.321 nA | typical sample 6 | partly extracted | met |
+| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.175 mV/uA | fast_hot | partly extracted | met |
+| TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37812 V | slow_cold | partly extracted | met |
+| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.53396 % | fast_hot | partly extracted | met |
+| Gain error after trim, mismatch runs | at most 1 % | 0.61315 % | typical sample 1 | partly extracted | met |
+| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.10395 % | slow_cold | partly extracted | met |
+| Input-referred offset after trim | at most 150 nA | 39.207 nA | fast_hot | partly extracted | met |
+| Input-referred offset after trim, mismatch runs | at most 150 nA | 66.674 nA | typical sample 6 | partly extracted | met |
 | Gain error before trim (reported) | none | 1.1368 % | typical | partly extracted | reported |
-| Input-referred offset before trim (reported) | none | 27.056 nA | typical | partly extracted | reported |
-| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.54655 to 0.21951 % | slow_cold, fast_hot | partly extracted | reported |
-| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA, with the hold | at most 1000 us | 645 us | slow_cold rs=500 | partly extracted | met |
-| Supply current in power-down, bench pins excluded | at most 100 nA | 75.599 nA | fast_hot | partly extracted | met |
+| Input-referred offset before trim (reported) | none | 27.636 nA | typical | partly extracted | reported |
+| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.5626 to 0.23115 % | slow_cold, fast_hot | partly extracted | reported |
+| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA, with the hold | at most 1000 us | 647.5 us | slow_cold rs=500 | partly extracted | met |
+| Supply current in power-down, bench pins excluded | at most 100 nA | 0.89098 nA | fast_hot | partly extracted | met |
 | Active power, sensor current excluded | at most 2 mW | 0.59893 mW | typical | partly extracted | met |
 | Phase margin, potentiostat control loop | at least 55 deg | 86.21 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
 | Phase margin, regulated-cascode loop | at least 55 deg | 66.24 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
-| Phase margin, TIA loop | at least 55 deg | 63.35 deg | fast_hot cdl=10 nF rs=500 | partly extracted | met |
-| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 57.86 deg | fast_hot | extracted | met |
+| Phase margin, TIA loop | at least 55 deg | 64.95 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
+| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 68.15 deg | fast_hot | extracted | met |
 | Phase margin, integrator op-amp loop | at least 55 deg | 65.52 deg | fast_hot | schematic | met |
 | Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 26.78 nA | typical | partly extracted | missed (stretch) |
-| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.43183 % | slow_cold | model against partly extracted | met |
+| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.43333 % | slow_cold | model against partly extracted | met |
 | Seeds within 0.5% gain error after trim (model) | at least 95 % | 79 % | typical | model | missed (stretch) |
 | Self-checking logic bench around the model: failures | 0 | 0 | once | sequencer RTL in Icarus, channel model | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | once | sequencer RTL | met |
 | Routing violations of the logic (stock OpenROAD flow) | 0 | 0 | slow and fast Liberty | routed | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 7997.3 ns | slow and fast Liberty | routed | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.092593 ns | slow and fast Liberty | routed | met |
+| Supply current in power-down, within the 5 nA budget | at most 5 nA | 0.89098 nA | fast_hot | partly extracted | met |
+| VDDL's mean in power-down, REF running | at most 0.1 V | 0.059788 V | typical | partly extracted | met |
+| REF pin's mean current in power-down, over whole periods | at most 10 nA | 0.016548 nA | fast_hot | partly extracted | met |
 
 The wakeup bench wakes the macro twice, from a discharged VDDL and again after EN has been low for
-10 us. HOLD falls 291 us after EN rises and READY rises at 741.1 us at most, at least 10% after the
-slowest settling; VOUT is at most 0.1315% from final at READY. The full set is in the datasheet.
+10 us. VDDL is at most 59.7 mV as EN first rises, which the bench requires to be below 0.1 V, and
+still at least 1.589 V after the 10 us low. HOLD falls 291 us after EN rises and READY rises at
+741.1 us at most, at least 10% after the slowest settling; VOUT is at most 0.1392% from final at
+READY. The powerdown bench splits its current by block: wake_reset draws 0.015 nA of it at
+fast_hot, and the full split is in the datasheet.
 
 The four planted faults are each caught: multiplier_short_degeneration fails function_typical,
 control_no_miller fails stability_control, logic_hold_short fails logic_bench, and
@@ -87,8 +93,8 @@ corner, from the same run:
 |---|---|---|---|---|---|
 | bias | start-up after EN, every line and VDDL within 1% | at most 20 us | 0.18152 us | slow_cold | 23950 um2 |
 | we_buffer | WE held at VWE, 5 and 30 uA | at most 5 mV | 1.9531 mV | slow_cold | 4822 um2 |
-| commutator | D from VMID over two periods at 30 uA | at most 100 mV | 34.649 mV | slow_cold | 645 um2 |
-| tia_amp | TIA loop margin with kit resistors and Cf, 5 and 30 uA | at least 55 deg | 64.27 deg | fast_hot | 3855 um2 |
+| commutator | D from VMID over two periods at 30 uA | at most 100 mV | 34.889 mV | slow_cold | 645 um2 |
+| tia_amp | TIA loop margin with kit resistors and Cf, 5 and 30 uA | at least 55 deg | 65.81 deg | fast_hot | 3855 um2 |
 | gain_ladder | largest step between adjacent codes | at most 1.6 % | 1.5386 % | fast_hot | 18340 um2 |
 
 The commutator's layout fault is its p-well left off the deep n-well, which the VSS substrate ring
@@ -112,50 +118,54 @@ signoff/pending, which the test command prints.
 | `make test` | runs the unit tests, builds the layout, the model, the logic and the flow, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
 | `make model` | compiles the channel's Verilog-A model, model/concorr.va, to build/model/concorr.osdi with OpenVAF |
 | `make linearity` | a sweep outside CI: the model at 26 currents from 5 to 30 uA at each corner, with its parameters from that corner's block simulations, recorded in the document Linearity on the model, failures too |
-| `make datasheet BUILD=... RUN="..."` | remakes the datasheet's tables in doc/tables/ and its plots from a sign-off run's spec/values.csv and run folders |
+| `make datasheet BUILD=... RUN="..."` | installs numpy and matplotlib and remakes the datasheet's tables in doc/tables/ and its plots from a sign-off run's spec/values.csv and run folders |
 | `make crossings BUILD=... RUN="..."` | remakes the tables of the document Crossings in doc/tables/ from signoff/crossings.toml and a sign-off run of it |
 | `make multiplier-offset` | a block sweep outside CI: the multiplier's unchopped mirror offset at P over 40 mismatch seeds at typical, against its 25 nA sigma budget |
 
 ## CI time
 
-The CI run on commit 008c6ff, the last and the slowest of four, took 19 minutes of wall time and
-121.8 CPU-minutes (user and system time of everything that `.ci/run` started, which it prints
-last) on an 8-core machine of this kind, against the 150 CPU-minutes allowed; the runs on 5de1741,
-322a79a and b5ea3d6, with the same spec tables, took 102.5, 81.2 and 118.0 CPU-minutes. A 2-core
-machine, which was not tried, would need about an hour for 122 CPU-minutes, within CI's 120. Each
-bench's time below is the sum over its runs in the run on 008c6ff, and its longest run was measured
-with every core busy; ngspice runs one thread, so a run's wall time is its CPU time, except
-trim_yield, which runs two ngspice sessions at once and may take up to twice its wall time. Both
-come from the run folders. Every time-out is at least three times the longest run. The sequencer's
-flow runs in `make flow` before sign-off, in about one CPU-minute.
+The CI run on commit 3f2b993 took 23 minutes of wall time and 146.4 CPU-minutes (user and system
+time of everything that `.ci/run` started, which it prints last) on an 8-core machine of this kind,
+against the 150 CPU-minutes allowed; the run on b8d34a1, the same but for the wakeup record's 250 ns
+step and the model and trim_yield time-outs, took 24 minutes and 148.1 CPU-minutes. Earlier landings
+of much the same benches took 81 to 145 CPU-minutes: one function bench at typical took 77 s at one
+time of day and 131 s at another, alone and with seven copies beside it alike (runs made while
+designing and not kept), so the spread is the machine's speed, not the parallel runs. The margin to
+150 is thin. A 2-core machine, which was not tried, would need about 75 minutes, within CI's 120.
+Each bench's time below is the sum over its runs in the run on 3f2b993, and its longest run the
+longest in either run, measured with every core busy; ngspice runs one thread, so a run's wall time
+is its CPU time, except trim_yield, which runs two ngspice sessions at once and may take up to twice
+its wall time. Both come from the run folders. Every time-out is at least three times the longest
+run. The sequencer's flow runs in `make flow` before sign-off, in about one CPU-minute.
 
 | Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
-| concorr | wakeup | 6 | 51.5 | 9.01 | 30 |
-| concorr | transfer | 11 | 38.3 | 5.21 | 25 |
-| concorr | model | 3 | 5.0 | 2.12 | 10 |
-| concorr | function | 3 | 4.1 | 1.41 | 10 |
-| concorr | trim_yield | 1 | 2.6 | 2.55 | 10 |
-| concorr | five loop benches | 42 | 2.2 | 0.16 | 5 |
-| concorr | powerdown | 1 | 1.7 | 1.70 | 10 |
-| concorr | noise | 1 | 0.2 | 0.24 | 5 |
+| concorr | wakeup | 6 | 56.3 | 11.34 | 40 |
+| concorr | transfer | 11 | 44.3 | 5.72 | 25 |
+| concorr | model | 3 | 6.8 | 3.51 | 15 |
+| concorr | function | 3 | 5.2 | 1.92 | 10 |
+| concorr | powerdown | 3 | 3.9 | 1.52 | 10 |
+| concorr | trim_yield | 1 | 3.8 | 3.80 | 15 |
+| concorr | five loop benches | 42 | 3.3 | 0.30 | 5 |
+| concorr | noise | 1 | 0.3 | 0.27 | 5 |
 | concorr | logic_bench, logic_reset, logic_flow | 3 | 0.02 | 0.02 | 1 |
-| crossings | powerdown | 3 | 4.4 | 1.52 | 10 |
-| crossings | function | 3 | 4.1 | 1.41 | 10 |
-| crossings | five loop benches | 42 | 2.2 | 0.16 | 5 |
-| five drawn blocks | their row benches | 15 | 0.9 | 0.19 | 5 |
+| crossings | function | 3 | 5.5 | 1.93 | 10 |
+| crossings | powerdown | 3 | 4.3 | 1.49 | 10 |
+| crossings | five loop benches | 42 | 3.6 | 0.31 | 5 |
+| five drawn blocks | their row benches | 15 | 1.3 | 0.26 | 5 |
 
 The transfer bench trims at 1.8 V and 27 C and then holds the codes, at each corner for six
 currents and in each mismatch sample for the end points at 1.62 V, -10 C and 1.98 V, 70 C.
 Transients run on KLU with reltol 2e-3, which moved the period mean of a 300 us, 30 uA transient at
 typical by 0.11 mV and took its CPU time from 37 to 21 s, in a deck run both ways while designing
-and not kept. The wakeup record steps by 250 ns, not 100 ns: at typical and rs = 2 kohm both gave
-585 us, READY at 741 us and 0.038% error at READY, and the run took 399 s against 518 s, runs made
-side by side while designing and not kept. Each capture
-starts VOUT at its predicted value and P where the latest captures at that current settled, is held
-for tau times the log of its start error over 0.5 mV (0.05% of span), and is judged from two
-period means 40 us apart; a capture still more than 0.5 mV from its final value is run once more
-from its extrapolated final value, and fails the bench if it is still outside. In that CI run two
+and not kept. The wakeup record steps by 500 ns: at slow_cold with rs = 0.5 kohm and fast_hot with
+rs = 2 kohm it gave the same wake_us, ready_us and error at READY to four digits as the 250 ns step
+of the CI run on b8d34a1, in runs made while designing and not kept, with the TIA swing after the
+hold 2 mV lower because its samples can miss an edge's peak. Each capture starts VOUT at its
+predicted value and P where the latest captures at that current settled, is held for tau times the
+log of its start error over 0.5 mV (0.05% of span), and is judged from two period means 40 us
+apart; a capture still more than 0.5 mV from its final value is run once more from its
+extrapolated final value, and fails the bench if it is still outside. In the run on 3f2b993 three
 of the 140 captures of transfer and of the wakeup bench's trim were run again. The wakeup bench
 runs the same trim before its 2.03 ms record of two wake-ups.
 
@@ -172,8 +182,8 @@ runs the same trim before its 2.03 ms record of two wake-ups.
 | multiplier | degenerated NMOS pair at VMID and TAP, NMOS quad on M and MB, degenerated cascoded mirrors to P | 47 uA |
 | integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF with Rz = 830 ohm, the hold switch | 46 uA |
 | offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 1 uA |
-| clock_gen | on VDDL: REF receiver, about 3 ns of make-before-break overlap between PHI_S and PHI_M, M and MB, PARK, code complements | 0.2 uA |
-| wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down | leakage only once released, by its schematic: no path conducts with EN high and VDDL valid |
+| clock_gen | on VDDL: REF receiver, the pin's one load, and one buffer driving every internal copy of REF; 2.0 ns of make-before-break overlap between PHI_S and PHI_M at fast_hot and 4.3 ns at slow_cold, M and MB within 61 ps of each other (a block deck written while designing and not kept), PARK, code complements | 0.2 uA |
+| wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down; every device that is off in power-down is 0.5 um long | 0.43 nA once released, 54 nA at fast_hot, the leakage of the short threshold pfet |
 | sequencer | on VDDL, clocked by REF: rtl/sequencer.sv, mapped by Yosys on the kit's sky130_fd_sc_hd cells; a two-stage synchroniser on RESET_B, HOLD for 30 REF cycles, READY at 75 | below 1 uA, from VDDL |
 
 No block has a second stable state. Every current is a copy of IBIAS, which the bench sinks from a
@@ -203,7 +213,7 @@ shorted.
 | rtl/ | the wake sequencer in SystemVerilog |
 | logic/ | the gate-level netlist writer and the logic benches (logic_flow, logic_reset, logic_bench) |
 | flow/ | the OpenROAD flow's configuration and constraints for the sequencer |
-| measure/ | the channel's ngspice runs and the measurements of the decks: period means, lines, settling, loop gain, noise |
+| measure/ | the channel's ngspice runs and the measurements of the decks: period means, lines, settling, loop gain, noise, the power-down split by block |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults' patches in tests/faults/ |
 | layout/ | one Magic script a drawn block, row.tcl with the row and track procedures that bias and we_buffer share, and render.py, which draws a block's GDS as a PNG |
 | doc/ | the datasheet with its tables, plots and their generator, the design review table, the design failures, the crossings, the linearity record and the layout pictures |
