@@ -127,16 +127,18 @@ signoff/pending, which the test command prints.
 The CI run on commit 3f2b993 took 23 minutes of wall time and 146.4 CPU-minutes (user and system
 time of everything that `.ci/run` started, which it prints last) on an 8-core machine of this kind,
 against the 150 CPU-minutes allowed; the run on b8d34a1, the same but for the wakeup record's 250 ns
-step and the model and trim_yield time-outs, took 24 minutes and 148.1 CPU-minutes. Earlier landings
-of much the same benches took 81 to 145 CPU-minutes: one function bench at typical took 77 s at one
-time of day and 131 s at another, alone and with seven copies beside it alike (runs made while
-designing and not kept), so the spread is the machine's speed, not the parallel runs. The margin to
-150 is thin. A 2-core machine, which was not tried, would need about 75 minutes, within CI's 120.
-Each bench's time below is the sum over its runs in the run on 3f2b993, and its longest run the
-longest in either run, measured with every core busy; ngspice runs one thread, so a run's wall time
-is its CPU time, except trim_yield, which runs two ngspice sessions at once and may take up to twice
-its wall time. Both come from the run folders. Every time-out is at least three times the longest
-run. The sequencer's flow runs in `make flow` before sign-off, in about one CPU-minute.
+step and the model and trim_yield time-outs, took 24 minutes and 148.1 CPU-minutes, and the run on
+a26849c, which changes only documents and the datasheet target, took 23 minutes and 141.7 CPU-
+minutes with every figure, table and plot the same. Earlier landings of much the same benches took
+81 to 145 CPU-minutes: one function bench at typical took 77 s at one time of day and 131 s at
+another, alone and with seven copies beside it alike (runs made while designing and not kept), so
+the spread is the machine's speed, not the parallel runs. The margin to 150 is thin. A 2-core
+machine, which was not tried, would need about 75 minutes, within CI's 120. Each bench's time below
+is the sum over its runs in the run on 3f2b993, and its longest run the longest in either run,
+measured with every core busy; ngspice runs one thread, so a run's wall time is its CPU time, except
+trim_yield, which runs two ngspice sessions at once and may take up to twice its wall time. Both
+come from the run folders. Every time-out is at least three times the longest run. The sequencer's
+flow runs in `make flow` before sign-off, in about one CPU-minute.
 
 | Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
