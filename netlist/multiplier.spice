@@ -1,6 +1,9 @@
 .subckt multiplier VDD VSS VMID TAP P M MB BIAS_MULT_N BIAS_MULT_P ENABLE ENABLE_B
 
 * kit copies made with m share one mismatch draw, so mult=m scales that draw to the whole array.
+* The quad and chopper 1 switch on the same edges, so load_tap always carries the tap side and
+* load_vmid the vmid side. Chopper 2 and the mirror swap undo that after the loads, so the loads'
+* and the mirror's offset and flicker reach P at 100 kHz.
 
 * tail reference, 1 uA a unit
 xbias_n BIAS_MULT_N BIAS_MULT_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 ; ten units take the 10 uA line
@@ -10,59 +13,84 @@ xtail_tap source_tap BIAS_MULT_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16
 * linear pair
 xpair_vmid drain_vmid VMID source_vmid source_vmid sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 ; own p-well on deep n-well, body at source so reff = rdeg + 2/gm
 xpair_tap drain_tap TAP source_tap source_tap sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-xrdeg1 source_vmid rdeg_a VSS sky130_fd_pr__res_high_po w=0.35 l=30.9 ; three units, reff = rdeg + 2/gm = 102k
-xrdeg2 rdeg_a rdeg_b VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
-xrdeg3 rdeg_b source_tap VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
+xrdeg1 source_vmid rdeg_a VSS sky130_fd_pr__res_high_po w=0.35 l=29.8 ; three units, reff = rdeg + 2/gm = 102k
+xrdeg2 rdeg_a rdeg_b VSS sky130_fd_pr__res_high_po w=0.35 l=29.8
+xrdeg3 rdeg_b source_tap VSS sky130_fd_pr__res_high_po w=0.35 l=29.8
 
-* switching quad, phase a sends the tap side to sink
-xquad1 sink M drain_tap VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; switches, triode at low supply
-xquad2 source M drain_vmid VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xquad3 source MB drain_tap VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xquad4 sink MB drain_vmid VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* switching quad, phase a sends the tap side to quad_a
+xquad1 quad_a M drain_tap drain_tap sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt on a p-well at its source, so the drop stays small at slow_cold
+xquad2 quad_b M drain_vmid drain_vmid sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xquad3 quad_b MB drain_tap drain_tap sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xquad4 quad_a MB drain_vmid drain_vmid sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* loads, cascoded so the copies see the same vds
-xrload_sink VDD sink_top VSS sky130_fd_pr__res_high_po w=7.07 l=255.5 ; 0.1 v of degeneration, wide for matching
-xload_sink sink_mid sink sink_top VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=720 mult=720 ; 0.25 um and wide keep vsg low at slow_cold and high enough for the cascode at fast_hot; area for the 25 na offset budget
-xload_cascode_sink sink cascode_p sink_mid VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=9 mult=9
-xrcopy_sink VDD copy_sink_top VSS sky130_fd_pr__res_high_po w=7.07 l=255.5
-xcopy_sink copy_sink_mid sink copy_sink_top VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=720 mult=720
-xrload_source VDD source_top VSS sky130_fd_pr__res_high_po w=7.07 l=255.5
-xload_source source_mid source source_top VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=720 mult=720
-xload_cascode_source source cascode_p source_mid VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=9 mult=9
-xrcopy_source VDD copy_source_top VSS sky130_fd_pr__res_high_po w=7.07 l=255.5
-xcopy_source copy_source_mid source copy_source_top VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=720 mult=720
-xcopy_cascode_sink mirror_in cascode_p copy_sink_mid VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=9 mult=9
-xcopy_cascode_source P cascode_p copy_source_mid VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=9 mult=9
+* chopper 1, quad outputs to the loads
+xchop_a_tap quad_a M load_tap load_tap sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt on a p-well at the load, a few mV at slow_cold
+xchop_a_vmid quad_b M load_vmid load_vmid sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xchop_b_tap quad_b MB load_tap load_tap sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xchop_b_vmid quad_a MB load_vmid load_vmid sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xchop_a_tap_p quad_a MB load_tap VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the load sits high at fast_hot, where the nfet alone drops 0.15 v
+xchop_a_vmid_p quad_b MB load_vmid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xchop_b_tap_p quad_b M load_tap VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xchop_b_vmid_p quad_a M load_vmid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sink path mirror to p, wide swing cascode
-xmirror_cascode_in mirror_in cascode_n mirror_in_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
-xmirror_in mirror_in_mid mirror_in mirror_in_bottom VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8 ; lvt keeps its input near p; area for matching
-xrmirror_in mirror_in_bottom VSS VSS sky130_fd_pr__res_high_po w=4 l=144 ; 0.1 v, wide for matching
-xmirror_out mirror_out_mid mirror_in mirror_out_bottom VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
-xrmirror_out mirror_out_bottom VSS VSS sky130_fd_pr__res_high_po w=4 l=144
-xmirror_cascode_out P cascode_n mirror_out_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
+* loads and copies
+xrload_tap VDD load_tap_top VSS sky130_fd_pr__res_high_po w=2.85 l=40 ; 40 mV of degeneration, the most that leaves the pair saturated at slow_cold
+xload_tap load_tap_mid load_tap load_tap_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=24 mult=24 ; shortest pfet has the lowest vsg, wide for weak inversion; its node sets tau_l
+xrcopy_tap VDD copy_tap_top VSS sky130_fd_pr__res_high_po w=2.85 l=40
+xcopy_tap copy_tap load_tap copy_tap_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=24 mult=24
+xrload_vmid VDD load_vmid_top VSS sky130_fd_pr__res_high_po w=2.85 l=40
+xload_vmid load_vmid_mid load_vmid load_vmid_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=24 mult=24
+xrcopy_vmid VDD copy_vmid_top VSS sky130_fd_pr__res_high_po w=2.85 l=40
+xcopy_vmid copy_vmid load_vmid copy_vmid_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=24 mult=24
+xload_cascode_tap load_tap cascode_p load_tap_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9 ; gives the load the copy's vsd, or the short copies lose a third
+xload_cascode_vmid load_vmid cascode_p load_vmid_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9
+
+* chopper 2, between the copies and their cascodes, where both sides sit at one voltage
+xswap_a_tap copy_tap MB sink_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on in phase a, small for little charge
+xswap_a_vmid copy_vmid MB source_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswap_b_tap copy_tap M source_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswap_b_vmid copy_vmid M sink_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode_sink mirror_in cascode_p sink_foot VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9 ; holds both copies at one vsd whatever p and mirror_in do
+xcascode_source P cascode_p source_foot VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9
+
+* mirror to p, its two halves swap roles on the same edges
+xmirror_cascode_in mirror_in cascode_n mirror_in_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9 ; long, so both feet sit at one voltage
+xmirror_cascode_out P cascode_n mirror_out_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
+xmirror_swap_a_first mirror_first M mirror_in_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase a, the first half is the diode
+xmirror_swap_a_second mirror_second M mirror_out_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_swap_b_first mirror_first MB mirror_out_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_swap_b_second mirror_second MB mirror_in_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_first_half mirror_first mirror_in mirror_first_bottom VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 ; long for matching, its tau costs no gain
+xrmirror_first mirror_first_bottom VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10 ; 20 mV
+xmirror_second_half mirror_second mirror_in mirror_second_bottom VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+xrmirror_second mirror_second_bottom VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10
 
 * cascode biases, 1 uA each, a replica cascode over a resistor drop
 xbias_p BIAS_MULT_P BIAS_MULT_P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 ; ten units take the 10 uA line
 xbias_cascode_n_feed cascode_n BIAS_MULT_P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias_cascode_n cascode_n cascode_n vcn_bottom VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one ninth of a cascode
-xrvcn1 vcn_bottom vcn_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9 ; 0.25 v, sets the mirror vds
+xbias_cascode_n cascode_n cascode_n vcn_bottom VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one ninth of a cascode
+xrvcn1 vcn_bottom vcn_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9 ; 0.31 v, sets the mirror vds
 xrvcn2 vcn_1 vcn_2 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcn3 vcn_2 vcn_3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcn4 vcn_3 vcn_4 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcn5 vcn_4 vcn_5 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcn6 vcn_5 vcn_6 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcn7 vcn_6 vcn_7 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
-xrvcn8 vcn_7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
+xrvcn8 vcn_7 vcn_8 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
+xrvcn9 vcn_8 vcn_9 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
+xrvcn10 vcn_9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xbias_cascode_p_feed cascode_p BIAS_MULT_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_cascode_p cascode_p cascode_p vcp_top VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; one ninth of a cascode
-xrvcp1 VDD vcp_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9 ; 0.22 v, sets the load vsd
+xbias_cascode_p cascode_p cascode_p vcp_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one ninth of a cascode
+xrvcp1 VDD vcp_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9 ; 0.3 v, sets the load and copy vsd
 xrvcp2 vcp_1 vcp_2 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcp3 vcp_2 vcp_3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcp4 vcp_3 vcp_4 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcp5 vcp_4 vcp_5 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcp6 vcp_5 vcp_6 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
-xrvcp7 vcp_6 vcp_top VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
+xrvcp7 vcp_6 vcp_7 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
+xrvcp8 vcp_7 vcp_8 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
+xrvcp9 vcp_8 vcp_9 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
+xrvcp10 vcp_9 vcp_top VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 
 * power-down clamps
 xoff_bias_n BIAS_MULT_N ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -70,8 +98,8 @@ xoff_cascode_n cascode_n ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 a
 xoff_mirror mirror_in ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_bias_p BIAS_MULT_P ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_cascode_p cascode_p ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff_sink sink ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff_source source ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_load_tap load_tap ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_load_vmid load_vmid ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cwire_source_vmid source_vmid VSS 5f
@@ -80,21 +108,27 @@ cwire_rdeg_a rdeg_a VSS 5f
 cwire_rdeg_b rdeg_b VSS 5f
 cwire_drain_vmid drain_vmid VSS 5f
 cwire_drain_tap drain_tap VSS 5f
-cwire_sink sink VSS 20f
-cwire_source source VSS 20f
-cwire_sink_top sink_top VSS 20f
-cwire_sink_mid sink_mid VSS 20f
-cwire_source_top source_top VSS 20f
-cwire_source_mid source_mid VSS 20f
-cwire_copy_sink_top copy_sink_top VSS 20f
-cwire_copy_sink_mid copy_sink_mid VSS 20f
-cwire_copy_source_top copy_source_top VSS 20f
-cwire_copy_source_mid copy_source_mid VSS 20f
-cwire_mirror_in mirror_in VSS 20f
-cwire_mirror_in_mid mirror_in_mid VSS 20f
-cwire_mirror_in_bottom mirror_in_bottom VSS 20f
-cwire_mirror_out_mid mirror_out_mid VSS 20f
-cwire_mirror_out_bottom mirror_out_bottom VSS 20f
+cwire_quad_a quad_a VSS 5f
+cwire_quad_b quad_b VSS 5f
+cwire_load_tap load_tap VSS 10f
+cwire_load_vmid load_vmid VSS 10f
+cwire_load_tap_top load_tap_top VSS 5f
+cwire_load_vmid_top load_vmid_top VSS 5f
+cwire_load_tap_mid load_tap_mid VSS 5f
+cwire_load_vmid_mid load_vmid_mid VSS 5f
+cwire_copy_tap_top copy_tap_top VSS 5f
+cwire_copy_vmid_top copy_vmid_top VSS 5f
+cwire_copy_tap copy_tap VSS 5f
+cwire_copy_vmid copy_vmid VSS 5f
+cwire_sink_foot sink_foot VSS 5f
+cwire_source_foot source_foot VSS 5f
+cwire_mirror_in mirror_in VSS 10f
+cwire_mirror_in_foot mirror_in_foot VSS 5f
+cwire_mirror_out_foot mirror_out_foot VSS 5f
+cwire_mirror_first mirror_first VSS 5f
+cwire_mirror_second mirror_second VSS 5f
+cwire_mirror_first_bottom mirror_first_bottom VSS 5f
+cwire_mirror_second_bottom mirror_second_bottom VSS 5f
 cwire_cascode_n cascode_n VSS 5f
 cwire_cascode_p cascode_p VSS 5f
 cwire_vcn_bottom vcn_bottom VSS 5f
@@ -106,10 +140,15 @@ cwire_vcn_4 vcn_4 VSS 2f
 cwire_vcn_5 vcn_5 VSS 2f
 cwire_vcn_6 vcn_6 VSS 2f
 cwire_vcn_7 vcn_7 VSS 2f
+cwire_vcn_8 vcn_8 VSS 2f
+cwire_vcn_9 vcn_9 VSS 2f
 cwire_vcp_1 vcp_1 VSS 2f
 cwire_vcp_2 vcp_2 VSS 2f
 cwire_vcp_3 vcp_3 VSS 2f
 cwire_vcp_4 vcp_4 VSS 2f
 cwire_vcp_5 vcp_5 VSS 2f
 cwire_vcp_6 vcp_6 VSS 2f
+cwire_vcp_7 vcp_7 VSS 2f
+cwire_vcp_8 vcp_8 VSS 2f
+cwire_vcp_9 vcp_9 VSS 2f
 .ends multiplier
