@@ -1,4 +1,5 @@
-* multiplier_headroom: TAP swept to 1.26 V with REF held in each phase, vds and vdsat of the quad and the pair
+* multiplier_headroom: TAP swept to 1.26 V with REF held in each phase, vds and vdsat of the quad and the pair,
+* and the nodes that chopper 2 and the mirror swap move between
 .include netlist/multiplier.spice
 .include netlist/clock_gen.spice
 
@@ -39,6 +40,7 @@ foreach phase 1 0
   save @m.xmultiplier.xquad3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmultiplier.xquad3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   save @m.xmultiplier.xquad4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmultiplier.xquad4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   save xmultiplier.quad_a xmultiplier.quad_b xmultiplier.load_tap xmultiplier.load_vmid M MB
+  save xmultiplier.sink_foot xmultiplier.source_foot xmultiplier.mirror_in_foot xmultiplier.mirror_out_foot
   dc vtap 0.9 1.26 0.01
   wrdata multiplier_headroom_{$phase}.txt
 + @m.xmultiplier.xpair_tap.msky130_fd_pr__nfet_01v8[vds] @m.xmultiplier.xpair_tap.msky130_fd_pr__nfet_01v8[vdsat]
@@ -48,6 +50,7 @@ foreach phase 1 0
 + @m.xmultiplier.xquad3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmultiplier.xquad3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xmultiplier.xquad4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmultiplier.xquad4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + v(xmultiplier.quad_a) v(xmultiplier.quad_b) v(xmultiplier.load_tap) v(xmultiplier.load_vmid) v(M) v(MB)
++ v(xmultiplier.sink_foot) v(xmultiplier.source_foot) v(xmultiplier.mirror_in_foot) v(xmultiplier.mirror_out_foot)
 end
 .endc
 .end

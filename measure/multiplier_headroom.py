@@ -11,7 +11,13 @@ QUAD_ON = {1: ("quad1", "quad2"), 0: ("quad3", "quad4")}
 # chopper 1's closed switches in each phase: (quad output, load) columns
 CHOPPER_ON = {1: (("quad_a", "load_tap"), ("quad_b", "load_vmid")),
               0: (("quad_a", "load_vmid"), ("quad_b", "load_tap"))}
-NODES = ("quad_a", "quad_b", "load_tap", "load_vmid", "m", "mb")
+NODES = ("quad_a", "quad_b", "load_tap", "load_vmid", "m", "mb", "sink_foot", "source_foot",
+         "mirror_in_foot", "mirror_out_foot")
+# each swap moves C (V1 - V2) between the two nodes a switched node meets, 4 f C (V1 - V2) on average;
+# C of the copy's drain and of a mirror half's drain with their switches, from an .ac at typical
+SWAPPED = {"chopper 2": ("sink_foot", "source_foot", 79e-15),
+           "mirror swap": ("mirror_in_foot", "mirror_out_foot", 35.5e-15)}
+FREQUENCY = 100e3
 MARGIN_LIMIT = 0.05
 TAP_TOP = 1.26
 
@@ -36,7 +42,9 @@ def phase_figures(columns, phase, supply):
         if device in QUAD_ON[phase]:
             drops[device] = float(np.max(vds))
     chopper = max(float(np.max(np.abs(node[a] - node[b]))) for a, b in CHOPPER_ON[phase])
-    return {"margins": margins, "quad_drop": max(drops.values()), "chopper_drop": chopper}
+    pumped = {name: 4 * FREQUENCY * capacitance * float(node[first][0] - node[second][0])
+              for name, (first, second, capacitance) in SWAPPED.items()}
+    return {"margins": margins, "quad_drop": max(drops.values()), "chopper_drop": chopper, "pumped": pumped}
 
 
 def main(corners):
@@ -53,6 +61,8 @@ def main(corners):
                 f"{device} {margin * 1e3:.1f} mV" for device, margin in result["margins"].items()))
             print(f"{corner}, phase {name}: on quad drop {result['quad_drop'] * 1e3:.1f} mV, "
                   f"chopper 1 drop {result['chopper_drop'] * 1e3:.1f} mV")
+            print(f"{corner}, phase {name}, TAP at VMID: " + ", ".join(
+                f"{swap} pumps {value * 1e12:.2f} pA" for swap, value in result["pumped"].items()))
             pair = min(result["margins"]["pair_tap"], result["margins"]["pair_vmid"])
             failed |= pair < MARGIN_LIMIT or result["chopper_drop"] > 0.03
     return 1 if failed else 0

@@ -6,7 +6,7 @@ from measure.multiplier_headroom import DEVICES, NODES, phase_figures
 SUPPLY = 1.62
 
 
-def sweep(phase, pair_tap_margin=0.09, chopper_drop=0.012):
+def sweep(phase, pair_tap_margin=0.09, chopper_drop=0.012, foot_step=0.001):
     """A TAP sweep whose TAP-side pair margin falls linearly to pair_tap_margin at 1.26 V."""
     tap = np.linspace(0.9, 1.26, 37)
     rows = [tap]
@@ -23,6 +23,8 @@ def sweep(phase, pair_tap_margin=0.09, chopper_drop=0.012):
     high, low = np.full_like(tap, SUPPLY), np.zeros_like(tap)
     rows += [load - chopper_drop, load - chopper_drop / 2, load, load]
     rows += [high, low] if phase else [low, high]
+    rows += [np.full_like(tap, 1.4), np.full_like(tap, 1.4 - foot_step), np.full_like(tap, 0.31),
+             np.full_like(tap, 0.31)]
     return np.column_stack(rows)
 
 
@@ -56,5 +58,7 @@ def test_missing_column_fails():
         phase_figures(sweep(1)[:, :-1], 1, SUPPLY)
 
 
-def test_node_count_matches_the_bench():
-    assert len(NODES) == 6
+def test_pumped_current_from_the_feet():
+    result = phase_figures(sweep(1, foot_step=0.001), 1, SUPPLY)
+    assert result["pumped"]["chopper 2"] == pytest.approx(4 * 100e3 * 79e-15 * 0.001)
+    assert result["pumped"]["mirror swap"] == pytest.approx(0.0, abs=1e-18)
