@@ -35,3 +35,9 @@ def test_chopped_amplitude_in_amperes():
     assert chopped({"p_chopped_na": 48.0}) == pytest.approx(48e-9)
     with pytest.raises(ValueError):
         chopped({"p_current_na": 1.0})
+
+
+def test_unknown_corner_fails():
+    from measure.multiplier_block import header
+    with pytest.raises(ValueError):
+        header("nominal")
