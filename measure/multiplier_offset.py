@@ -18,7 +18,7 @@ def current(values):
     if "p_current_na" not in values or "p_offset_na" not in values:
         raise ValueError("the offset bench printed no p_current_na or p_offset_na")
     signed, magnitude = values["p_current_na"], values["p_offset_na"]
-    if abs(abs(signed) - magnitude) > 1e-6 * max(1.0, magnitude):
+    if abs(abs(signed) - magnitude) > 1e-4 * max(1.0, magnitude):
         raise ValueError(f"p_offset_na {magnitude} is not the magnitude of p_current_na {signed}")
     return signed * 1e-9
 

@@ -41,3 +41,7 @@ def test_unknown_corner_fails():
     from measure.multiplier_block import header
     with pytest.raises(ValueError):
         header("nominal")
+
+
+def test_printed_digits_may_differ():
+    assert current({"p_current_na": -1.69186, "p_offset_na": 1.691858}) == pytest.approx(-1.69186e-9)
