@@ -49,8 +49,8 @@ xswap_a_tap copy_tap MB sink_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16
 xswap_a_vmid copy_vmid MB source_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswap_b_tap copy_tap M source_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswap_b_vmid copy_vmid M sink_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcascode_sink mirror_in cascode_p sink_foot VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=18 mult=18 ; long and wide, both feet within a mv whatever p and mirror_in do
-xcascode_source P cascode_p source_foot VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=18 mult=18
+xcascode_sink mirror_in cascode_p sink_foot VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=72 mult=72 ; long and wide, their mismatch moves a foot and the copy's vsd with it, the largest offset at p left
+xcascode_source P cascode_p source_foot VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=72 mult=72
 
 * mirror to p, its two halves swap roles on the same edges
 * mirror_in must sit near p, 0.46 to 0.56 v over the corners, because the offset at p is about
