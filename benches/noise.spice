@@ -1,4 +1,4 @@
-* noise: .noise in the two held phases, for the input-referred noise estimate
+* noise: .noise in the two held phases with per-device spectra, and the integrator's transfer from P
 .include netlist/readout.spice
 .include benches/sensor.spice
 
@@ -12,25 +12,35 @@ ven en_source 0 {vdd}
 vnoise_input noise_input 0 dc 0 ac 1
 rnoise_input noise_input 0 1k
 
+* integrator probe, open except in the last .ac
+iprobe_p 0 xchip.P dc 0 ac 0
+
 .control
 set wr_singlescale
+set filetype=binary
 
 * phase A: the sensor current reaches the summing node
 op
 let tap_step = v(xchip.TAP) - v(VMID)
 wrdata noise_tap.txt tap_step
-noise v(xchip.TAP) vnoise_input dec 20 1 1meg
+noise v(xchip.TAP) vnoise_input dec 20 1 1meg 1
 setplot noise1
-wrdata noise_tap_phase_a.txt onoise_spectrum
+write noise_tap_phase_a.raw
 
 * phase B: the front end is parked on VMID
 alterparam ref_level=0
 reset
-noise v(xchip.TAP) vnoise_input dec 20 1 1meg
+noise v(xchip.TAP) vnoise_input dec 20 1 1meg 1
 setplot noise3
-wrdata noise_tap_phase_b.txt onoise_spectrum
-noise v(VOUT) vnoise_input dec 20 1 1meg
+write noise_tap_phase_b.raw
+noise v(VOUT) vnoise_input dec 20 1 1meg 1
 setplot noise5
-wrdata noise_output_phase_b.txt onoise_spectrum
+write noise_output_phase_b.raw
+
+* transimpedance from P to VOUT, which divides out of a chopped device's density
+alter @iprobe_p[acmag]=1
+ac dec 20 1 1meg
+let transfer = mag(v(VOUT))
+wrdata noise_transfer.txt transfer
 .endc
 .end
