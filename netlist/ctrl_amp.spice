@@ -14,21 +14,26 @@ xdivider10 divider9 divider10 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xdivider11 divider10 divider11 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xdivider12 divider11 divider12 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xdivider13 divider12 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
-* 0.58 Mohm at the tap, so the filter corner is near 14 kHz
+* 0.58 Mohm at the tap into 39 pF, a corner near 7 kHz
+* its noise moves the cell through rs/2; above the corner it falls with the capacitance
 xfilter1 vre VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xfilter2 vre VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xfilter3 vre VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xfilter4 vre VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* bias line diode and tail, 10 uA
+* bias line diode and tail, 20 uA
 xbias_diode BIAS_CTRL_P BIAS_CTRL_P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail tail BIAS_CTRL_P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail BIAS_CTRL_P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 ; twice the line, for the pair's gm against the load noise
 
 * input pair at 0.25 V
-* long for gain, since the low input still leaves the tail 0.25 V at ss, -10 C
-xinput_re mirror RE tail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinput_ref first vre tail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* nmos load, density matched to the sink at 30 uA
-xload_diode mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload first mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the w/l that leaves the tail 0.25 V at ss, -10 C, four times the area for flicker
+xinput_re mirror RE tail VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xinput_ref first vre tail VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* nmos load
+* long and narrow: its noise reaches the input as gm_load/gm_pair, so a low gm and a large area
+* lead the electrode noise otherwise; its vgs above the sink's costs under 1 mV at the high first-stage gain
+xload_diode mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload first mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
 * 20 uA pull-up; the sink carries it and the cell current
