@@ -22,24 +22,32 @@ set p sky130_fd_pr__pfet_01v8
 set x 1.0
 set x [tap tap_p_left n $x]
 set x [device bias_diode_a $p 4 0.5 $x]
-set x [device tail $p 4 0.5 $x]
+for {set index 0} {$index < 4} {incr index} {
+    set x [device tail_$index $p 4 0.5 $x]
+}
 set x [device bias_diode_b $p 4 0.5 $x]
 set x [tap tap_p_bias n $x]
 
-# input pair in 10 um fingers, sense and reference alternated, a dummy at each end
-set pair {dummy_left ref sense ref sense sense ref sense ref dummy_right}
+# input pair in 10 um fingers, sense and reference in common centroid, a dummy at each end
+set pair {dummy_left}
+for {set index 0} {$index < 4} {incr index} {lappend pair ref sense sense ref}
+lappend pair dummy_right
 set index 0
 foreach role $pair {
-    set x [device pair_$index $p 10 0.15 $x]
+    set x [device pair_$index $p 10 0.3 $x]
     incr index
 }
 set x [tap tap_p_pair n $x]
-set x [device turn_diode_low $p 8 2 $x]
-set x [device source_low $p 8 2 $x]
-set x [device turn_diode_high_a $p 8 0.5 $x]
-set x [device source_high_a $p 8 0.5 $x]
-set x [device source_high_b $p 8 0.5 $x]
-set x [device turn_diode_high_b $p 8 0.5 $x]
+for {set index 0} {$index < 4} {incr index} {
+    set x [device turn_diode_low_$index $p 8 2 $x]
+    set x [device source_low_$index $p 8 2 $x]
+}
+set x [tap tap_p_mirror n $x]
+for {set index 0} {$index < 8} {incr index} {
+    set x [device turn_diode_high_$index $p 8 0.5 $x]
+    set x [device source_high_$index $p 8 0.5 $x]
+    if {$index == 3} {set x [tap tap_p_high n $x]}
+}
 set x [device off_bias $p 0.84 0.25 $x]
 set x [device off_turn $p 0.84 0.25 $x]
 set x [tap tap_p_right n $x]
@@ -50,12 +58,18 @@ rect nwell 0 -0.6 [expr {$pmos_end + 0.2}] 11.4
 set n sky130_fd_pr__nfet_01v8
 set x [expr {$pmos_end + 2.5}]
 set x [tap tap_n_left p $x]
-foreach name {turn diode_sense diode_ref sink} {
-    set x [device ${name}_low $n 4 4 $x]
+# a tap after every four devices, for latch-up
+for {set index 0} {$index < 4} {incr index} {
+    foreach name {turn diode_sense diode_ref sink} {
+        set x [device ${name}_low_$index $n 4 4 $x]
+    }
+    set x [tap tap_n_low_$index p $x]
 }
-set x [tap tap_n_mirror p $x]
-foreach name {turn diode_sense diode_ref sink} {
-    set x [device ${name}_high $n 8 1 $x]
+for {set index 0} {$index < 4} {incr index} {
+    foreach name {turn diode_sense diode_ref sink} {
+        set x [device ${name}_high_$index $n 8 1 $x]
+    }
+    if {$index == 1} {set x [tap tap_n_high p $x]}
 }
 set x [device off_gate $n 0.42 0.15 $x]
 set x [tap tap_n_middle p $x]
@@ -75,11 +89,13 @@ terminal tap_p_right s VDD
 terminal tap_n_left s VSS
 terminal tap_n_middle s VSS
 terminal tap_n_right s VSS
-foreach name {tap_p_bias tap_p_pair} {terminal $name s VDD}
-foreach name {tap_n_mirror tap_n_cascode} {terminal $name s VSS}
+foreach name {tap_p_bias tap_p_pair tap_p_mirror tap_p_high} {terminal $name s VDD}
+foreach name {tap_n_low_0 tap_n_low_1 tap_n_low_2 tap_n_low_3 tap_n_high tap_n_cascode} {terminal $name s VSS}
 wire bias_diode_a VDD BIAS_WE_P BIAS_WE_P
 wire bias_diode_b VDD BIAS_WE_P BIAS_WE_P
-wire tail VDD BIAS_WE_P tail
+for {set index 0} {$index < 4} {incr index} {
+    wire tail_$index VDD BIAS_WE_P tail
+}
 set index 0
 foreach role $pair {
     switch $role {
@@ -89,45 +105,50 @@ foreach role $pair {
     }
     incr index
 }
-wire turn_diode_low VDD turn turn_diode_mid
-wire source_low VDD turn source_mid
-wire turn_diode_high_a turn_diode_mid turn turn
-wire turn_diode_high_b turn_diode_mid turn turn
-wire source_high_a source_mid turn gate
-wire source_high_b source_mid turn gate
+for {set index 0} {$index < 4} {incr index} {
+    wire turn_diode_low_$index VDD turn turn_diode_mid
+    wire source_low_$index VDD turn source_mid
+}
+for {set index 0} {$index < 8} {incr index} {
+    wire turn_diode_high_$index turn_diode_mid turn turn
+    wire source_high_$index source_mid turn gate
+}
 wire off_bias VDD ENABLE BIAS_WE_P
 wire off_turn VDD ENABLE turn
-wire turn_low VSS sense_drain turn_mid
-wire diode_sense_low VSS sense_drain diode_sense_mid
-wire diode_ref_low VSS ref_drain diode_ref_mid
-wire sink_low VSS ref_drain sink_mid
-wire turn_high turn_mid sense_drain turn
-wire diode_sense_high diode_sense_mid sense_drain sense_drain
-wire diode_ref_high diode_ref_mid ref_drain ref_drain
-wire sink_high sink_mid ref_drain gate
+for {set index 0} {$index < 4} {incr index} {
+    wire turn_low_$index VSS sense_drain turn_mid
+    wire diode_sense_low_$index VSS sense_drain diode_sense_mid
+    wire diode_ref_low_$index VSS ref_drain diode_ref_mid
+    wire sink_low_$index VSS ref_drain sink_mid
+    wire turn_high_$index turn_mid sense_drain turn
+    wire diode_sense_high_$index diode_sense_mid sense_drain sense_drain
+    wire diode_ref_high_$index diode_ref_mid ref_drain ref_drain
+    wire sink_high_$index sink_mid ref_drain gate
+}
 wire off_gate VSS ENABLE_B gate
 for {set index 0} {$index < 8} {incr index} {
     wire cascode_$index WE gate D
 }
 
-# compensation capacitor under the tracks, top plate on gate
-set capacitor [device_cell sky130_fd_pr__cap_mim_m3_1 20 20]
+# compensation capacitor under the tracks in four units, top plates on gate
+set capacitor [device_cell sky130_fd_pr__cap_mim_m3_1 25 25]
 load $cell
-set cap_x 12.0
-set cap_y [expr {[track_y VSS] - 14.0}]
-box values [u $cap_x] [u $cap_y] [u $cap_x] [u $cap_y]
-getcell $capacitor child 0 0
-# the via to metal3 stays 1.34 um clear of the plate
-rect m4 [expr {$cap_x - 1.0}] [expr {$cap_y + 9.0}] [expr {$cap_x + 1.0}] [expr {$cap_y + 12.4}]
-via3 $cap_x [expr {$cap_y + 12.2}]
-rect m3 [expr {$cap_x - 0.2}] [expr {$cap_y + 12.2}] [expr {$cap_x + 0.2}] [track_y gate]
-via2 $cap_x [track_y gate]
-use gate $cap_x
-foreach offset {4.0 6.0 8.0} {
-    set x [expr {$cap_x + $offset}]
-    rect m3 [expr {$x - 0.2}] [expr {$cap_y + 9.0}] [expr {$x + 0.2}] [track_y VSS]
-    via2 $x [track_y VSS]
-    use VSS $x
+set cap_y [expr {[track_y VSS] - 16.5}]
+foreach cap_x {14.5 44.5 74.5 104.5} {
+    box values [u $cap_x] [u $cap_y] [u $cap_x] [u $cap_y]
+    getcell $capacitor child 0 0
+    # the via to metal3 stays 1.34 um clear of the plate
+    rect m4 [expr {$cap_x - 1.0}] [expr {$cap_y + 11.5}] [expr {$cap_x + 1.0}] [expr {$cap_y + 14.9}]
+    via3 $cap_x [expr {$cap_y + 14.7}]
+    rect m3 [expr {$cap_x - 0.2}] [expr {$cap_y + 14.7}] [expr {$cap_x + 0.2}] [track_y gate]
+    via2 $cap_x [track_y gate]
+    use gate $cap_x
+    foreach offset {4.0 6.0 8.0} {
+        set x [expr {$cap_x + $offset}]
+        rect m3 [expr {$x - 0.2}] [expr {$cap_y + 11.5}] [expr {$x + 0.2}] [track_y VSS]
+        via2 $x [track_y VSS]
+        use VSS $x
+    }
 }
 
 draw_tracks
