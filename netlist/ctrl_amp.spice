@@ -31,7 +31,7 @@ xinput_re mirror RE tail VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd
 xinput_ref first vre tail VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * nmos load
 * long and narrow: its noise reaches the input as gm_load/gm_pair, so a low gm and a large area
-* lead the electrode noise otherwise; its vgs above the sink's costs under 1 mV at the high first-stage gain
+* lead the electrode noise otherwise; its vgs above the sink's leaves RE 0.8 to 1.8 mV below VRE
 xload_diode mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload first mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
