@@ -30,12 +30,13 @@ set x [tap tap_p_bias n $x]
 
 # input pair in 10 um fingers, sense and reference in common centroid, a dummy at each end
 set pair {dummy_left}
-for {set index 0} {$index < 4} {incr index} {lappend pair ref sense sense ref}
+for {set index 0} {$index < 8} {incr index} {lappend pair ref sense sense ref}
 lappend pair dummy_right
 set index 0
 foreach role $pair {
-    set x [device pair_$index $p 10 0.3 $x]
+    set x [device pair_$index $p 10 0.15 $x]
     incr index
+    if {$index == 17} {set x [tap tap_p_pair_middle n $x]}
 }
 set x [tap tap_p_pair n $x]
 for {set index 0} {$index < 4} {incr index} {
@@ -89,7 +90,7 @@ terminal tap_p_right s VDD
 terminal tap_n_left s VSS
 terminal tap_n_middle s VSS
 terminal tap_n_right s VSS
-foreach name {tap_p_bias tap_p_pair tap_p_mirror tap_p_high} {terminal $name s VDD}
+foreach name {tap_p_bias tap_p_pair_middle tap_p_pair tap_p_mirror tap_p_high} {terminal $name s VDD}
 foreach name {tap_n_low_0 tap_n_low_1 tap_n_low_2 tap_n_low_3 tap_n_high tap_n_cascode} {terminal $name s VSS}
 wire bias_diode_a VDD BIAS_WE_P BIAS_WE_P
 wire bias_diode_b VDD BIAS_WE_P BIAS_WE_P

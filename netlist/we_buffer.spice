@@ -7,9 +7,10 @@ xbias_diode BIAS_WE_P BIAS_WE_P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.1
 xtail tail BIAS_WE_P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
 * input pair
-* the w/l that leaves the tail 0.2 V at ss, -10 C, at twice the length for flicker
-xinput_sense sense_drain WE_SENSE tail VDD sky130_fd_pr__pfet_01v8 w=80 l=0.3 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xinput_ref ref_drain VWE tail VDD sky130_fd_pr__pfet_01v8 w=80 l=0.3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* minimum length and wide, for the lowest vsg: at four times the first cut's width it leaves
+* the tail 0.2 V at ss, -10 C and 1.62 V; 80/0.3 um, the same area, left it 44 mV
+xinput_sense sense_drain WE_SENSE tail VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xinput_ref ref_drain VWE tail VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * nmos diodes and mirrors, self-cascoded
 * each copy is a long lower device under a wide upper one, so every lower drain sits near 80 mV
