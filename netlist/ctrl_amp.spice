@@ -26,7 +26,7 @@ xbias_diode BIAS_CTRL_P BIAS_CTRL_P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad
 xtail tail BIAS_CTRL_P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 ; twice the line, for the pair's gm against the load noise
 
 * input pair at 0.25 V
-* the w/l that leaves the tail 0.25 V at ss, -10 C, four times the area for flicker
+* the first cut's w/l at four times the area, for flicker; the tail keeps 0.19 V at ss, -10 C, above its 0.13 V vdsat
 xinput_re mirror RE tail VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinput_ref first vre tail VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * nmos load
