@@ -25,6 +25,17 @@ FRONT_END_CURRENTS = (5e-6, 15e-6, 30e-6)
 FRONT_END_RECORD = 31e-6
 FRONT_END_PERIODS = 2
 
+# TAP squares above VMID for the multiplier under M and MB; 30 uA at the centre code is 0.26 V
+EDGE_AMPLITUDES = (0.1, 0.2, 0.3)
+EDGE_RECORD = 43e-6
+EDGE_PERIODS = 3
+EDGE_STEP = 20e-9
+# reltol 1e-3 to 1e-5 and steps of 20 or 50 ns moved tau_l by 0.03 ns at most
+EDGE_OPTIONS = ".options reltol=1e-4"
+
+# eta of the loads outside this range is a wrong record, not a slow load: an inverted M gives -1
+LOAD_ETA_RANGE = (0.8, 1.01)
+
 
 def ladder(taps, strings):
     """ladder_unit (Rk at ratio 1, one string unit over the nominal step), ladder_base and
@@ -88,22 +99,74 @@ def offset_dac(into):
     return {"dac_step": step, "dac_zero_current": into[CENTRE_OFFSET_CODE]}
 
 
-def correlated(time, tap, vmid, phase, drawn, threshold, periods=FRONT_END_PERIODS, period=REFERENCE_PERIOD):
-    """Means over the last whole periods of TAP - VMID weighted +1 while M is high (phase a) and -1
-    while it is low, and of the current drawn out of P."""
+def last_periods(time, phase, threshold, periods, period):
+    """Sample times of the last whole periods and whether M is high at each."""
     time = np.asarray(time, dtype=float)
     start = time[-1] - periods * period
     if time.size < 100 or start < time[0] or not np.all(np.diff(time) > 0):
         raise ValueError(f"the record must hold {periods} periods of rising samples")
-    inside = time > start
-    grid = np.concatenate(([start], time[inside]))
-    sign = np.where(np.interp(grid, time, phase) > threshold, 1.0, -1.0)
-    if np.all(sign > 0) or np.all(sign < 0):
+    grid = np.concatenate(([start], time[time > start]))
+    high = np.interp(grid, time, np.asarray(phase, dtype=float)) > threshold
+    if np.all(high) or not np.any(high):
         raise ValueError("M never switches in the record")
+    return grid, high
+
+
+def correlated(time, tap, vmid, phase, drawn, threshold, periods=FRONT_END_PERIODS, period=REFERENCE_PERIOD):
+    """Means over the last whole periods of TAP - VMID weighted +1 while M is high (phase a) and -1
+    while it is low, and of the current drawn out of P."""
+    grid, high = last_periods(time, phase, threshold, periods, period)
+    sign = np.where(high, 1.0, -1.0)
     signal = np.interp(grid, time, np.asarray(tap) - np.asarray(vmid))
     span = grid[-1] - grid[0]
     return (np.trapezoid(sign * signal, grid) / span,
             np.trapezoid(np.interp(grid, time, drawn), grid) / span)
+
+
+def static_prediction(sweep, time, tap, vmid, phase, drawn, threshold, periods=EDGE_PERIODS,
+                      period=REFERENCE_PERIOD):
+    """Means over the last whole periods of the current drawn out of P and of the current that the
+    static sweeps (tap above VMID, drawn in phase a, drawn in phase b) give for the recorded TAP and
+    M; the static curves hold their end values outside the sweep."""
+    swept, drawn_a, drawn_b = (np.asarray(values, dtype=float) for values in sweep)
+    if not all(np.all(np.isfinite(values)) for values in (time, tap, vmid, phase, drawn)):
+        raise ValueError("the record holds a number that is not finite")
+    grid, high = last_periods(time, phase, threshold, periods, period)
+    above = np.interp(grid, time, np.asarray(tap) - np.asarray(vmid))
+    if above.max() > swept[-1]:
+        raise ValueError(f"TAP rises {above.max():.3f} V above VMID, beyond the static sweep")
+    static = np.where(high, np.interp(above, swept, drawn_a), np.interp(above, swept, drawn_b))
+    span = grid[-1] - grid[0]
+    return (np.trapezoid(static, grid) / span,
+            np.trapezoid(np.interp(grid, time, drawn), grid) / span)
+
+
+def load_pole(predicted, drawn, period=REFERENCE_PERIOD):
+    """tau_l from the current drawn out of P against the static prediction over the TAP amplitudes,
+    eta_l being the slope (so a standing current or charge injection does not count). Between the
+    choppers the signal is a square, so the loads lose tau_l at each edge as the TIA loses tau_f."""
+    predicted, drawn = np.asarray(predicted, dtype=float), np.asarray(drawn, dtype=float)
+    if predicted.size < 3 or predicted.shape != drawn.shape:
+        raise ValueError("tau_l needs three or more TAP amplitudes")
+    if not np.all(np.diff(predicted) > 0):
+        raise ValueError("the static prediction must rise with the TAP amplitude")
+    slope, offset = np.polyfit(predicted, drawn, 1)
+    low, high = LOAD_ETA_RANGE
+    if not low < slope < high:
+        raise ValueError(f"eta of the loads {slope:.4f} is outside {low} to {high}")
+    return {"tau_l": (1 - slope) * period / 4, "load_eta": slope, "load_offset": offset}
+
+
+def edges(sweep, records, threshold, periods=EDGE_PERIODS):
+    """tau_l from the multiplier's records (time, TAP, VMID, M, current drawn out of P), one a TAP
+    amplitude, rising, against the static sweep."""
+    predicted, drawn = [], []
+    for record in records:
+        time, tap, vmid, phase, current = read_columns(record, 5).T
+        expected, mean = static_prediction(sweep, time, tap, vmid, phase, current, threshold, periods)
+        predicted.append(expected)
+        drawn.append(mean)
+    return {**load_pole(predicted, drawn), "edge_predicted": predicted, "edge_drawn": drawn}
 
 
 def feedback_pole(amplitudes, correlations, drawn, period=REFERENCE_PERIOD):
@@ -148,14 +211,31 @@ class Blocks:
         return ladder({code: values[f"tap_{code}"] for code in CODES},
                       {code: values[f"string_{code}"] for code in CODES})
 
-    def multiplier(self):
+    def multiplier_sweep(self):
+        """TAP above VMID and the current drawn out of P with M held high and low."""
         self.run("multiplier", 2)
         phase_a = read_columns(self.folder / "multiplier_a.txt", 2)
         phase_b = read_columns(self.folder / "multiplier_b.txt", 2)
         if not np.array_equal(phase_a[:, 0], phase_b[:, 0]):
             raise ValueError("the multiplier's two sweeps differ in TAP")
         vmid = 0.9
-        return multiplier(phase_a[:, 0] - vmid, phase_a[:, 1], phase_b[:, 1])
+        return phase_a[:, 0] - vmid, phase_a[:, 1], phase_b[:, 1]
+
+    def multiplier(self):
+        return multiplier(*self.multiplier_sweep())
+
+    def multiplier_edges(self, sweep, amplitudes=EDGE_AMPLITUDES):
+        """tau_l from transients of the multiplier under clock_gen's M and MB, against the sweep."""
+        control = [EDGE_OPTIONS, ".control", "set wr_singlescale", "set numdgt=12"]
+        for index, amplitude in enumerate(amplitudes):
+            control += [f"alterparam amplitude={amplitude:g}", "reset",
+                        "save v(TAP) v(VMID) v(M) i(vp)", f"tran {EDGE_STEP:g} {EDGE_RECORD:g}",
+                        "let drawn = -i(vp)",
+                        f"wrdata multiplier_edges_{index}.txt v(TAP) v(VMID) v(M) drawn"]
+        control += [".endc"]
+        self.run("multiplier_edges", len(amplitudes), control)
+        return edges(sweep, [self.folder / f"multiplier_edges_{index}.txt" for index, _ in enumerate(amplitudes)],
+                     self.supply / 2)
 
     def integrator(self):
         values = printed(self.run("integrator", 4))

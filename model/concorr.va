@@ -15,8 +15,10 @@ module concorr_model(VDD, VSS, VMID, VWE, EN, HOLD, GAIN0, GAIN1, GAIN2, GAIN3, 
     parameter real ladder_base = 0.84 from (0:inf);
     parameter real ladder_step = 0.013 from [0:inf);
 
-    // TIA feedback pole and the reference period: eta = 1 - 4 tau_f / T
+    // TIA feedback pole, the multiplier's loads between the choppers and the reference period:
+    // eta = 1 - 4 (tau_f + tau_l) / T
     parameter real tau_f = 119e-9 from [0:inf);
+    parameter real tau_l = 0.0;
     parameter real period = 10e-6 from (0:inf);
 
     // multiplier: Gm = 2 / reff, its slope falling by compression per volt at TAP
@@ -81,7 +83,7 @@ module concorr_model(VDD, VSS, VMID, VWE, EN, HOLD, GAIN0, GAIN1, GAIN2, GAIN3, 
 
         // transimpedance, correlator and integrator
         rk = ladder_unit * (ladder_base + ladder_step * gain_code);
-        eta = 1 - 4 * tau_f / period;
+        eta = 1 - 4 * (tau_f + tau_l) / period;
         tap = sensor * rk;
         drawn = eta * tap * (1 - compression * tap) / reff;
         linear = intercept_ratio * V(VMID, VSS) + offset + r3 * drawn

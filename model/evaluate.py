@@ -6,8 +6,8 @@ from model.spice import OSDI, run
 from trim.codes import HIGH_CURRENT, LOW_CURRENT, pick_codes
 
 # parameters of the model, in the order the bench prints them
-PARAMETERS = ("ladder_unit", "ladder_base", "ladder_step", "tau_f", "reff", "compression", "r3",
-              "intercept_ratio", "offset", "tau", "dac_step", "vout_floor", "vout_headroom")
+PARAMETERS = ("ladder_unit", "ladder_base", "ladder_step", "tau_f", "tau_l", "reff", "compression",
+              "r3", "intercept_ratio", "offset", "tau", "dac_step", "vout_floor", "vout_headroom")
 
 VMID = 0.9
 VWE = 0.65

@@ -13,8 +13,8 @@ from trim.transfer import TRIM_SUPPLY, corner
 
 # The sigmas come from the ladder, multiplier, integrator and offset DAC decks of the model bench
 # (benches/model_*.spice), run here on the corner's own netlist with the kit's mismatch switched on,
-# one ngspice session for each block and seed. tau_f, tau and the output range are held at their
-# nominal values: the front end's transient is too long to repeat over seeds.
+# one ngspice session for each block and seed. tau_f, tau_l, tau and the output range are held at
+# their nominal values: the transients are too long to repeat over seeds.
 BLOCK_SEEDS = range(1, 21)
 MISMATCHED = ("ladder_unit", "ladder_base", "ladder_step", "reff", "compression", "r3",
               "intercept_ratio", "offset", "dac_step")

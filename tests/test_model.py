@@ -185,3 +185,97 @@ def test_garbled_linearity_log_fails(tmp_path):
     (tmp_path / "garbled.log").write_text(linearity_log(deviation="0.09x4"))
     with pytest.raises(ValueError):
         linearity.read_log(tmp_path / "garbled.log")
+
+
+def lag(signal, time, tau):
+    """A first-order lag of the signal, each step's target held from the sample before."""
+    out = np.zeros_like(signal)
+    out[0] = signal[0]
+    decay = np.exp(-np.diff(time) / tau)
+    for index in range(1, time.size):
+        out[index] = signal[index - 1] + (out[index - 1] - signal[index - 1]) * decay[index - 1]
+    return out
+
+
+GM, COMPRESSION = 2 / 102e3, 0.03
+
+
+def static_sweep(standing_a=2e-9, standing_b=-1e-9):
+    above = np.arange(0, 0.41, 0.01)
+    signal = GM * above * (1 - COMPRESSION * above)
+    return above, standing_a + signal, standing_b - signal
+
+
+def multiplier_record(amplitude, tau_l, tau_tap=30e-9, periods=4, period=10e-6, step=1e-9):
+    """TAP a lagged square above VMID, high while M is high; the loads lag the quad's output
+    between the choppers, where it is the signal itself, and chopper 2 turns it back by M."""
+    time = np.arange(0, periods * period + step / 2, step)
+    high = (time % period) < period / 2
+    sign = np.where(high, 1.0, -1.0)
+    above = lag(np.where(high, amplitude, 0.0), time, tau_tap)
+    signal = GM * above * (1 - COMPRESSION * above)
+    between = lag(signal, time, tau_l) if tau_l > 0 else signal
+    drawn = np.where(high, 2e-9, -1e-9) + sign * between
+    return np.column_stack([time, 0.9 + above, np.full_like(time, 0.9), np.where(high, 1.8, 0.0), drawn])
+
+
+def write_records(folder, tau_l, change=lambda record: record):
+    paths = []
+    for index, amplitude in enumerate((0.1, 0.2, 0.3)):
+        path = folder / f"multiplier_edges_{index}.txt"
+        np.savetxt(path, change(multiplier_record(amplitude, tau_l)))
+        paths.append(path)
+    return paths
+
+
+def test_load_pole_from_a_lag_of_known_tau(tmp_path):
+    values = blocks.edges(static_sweep(), write_records(tmp_path, 40e-9), 0.9)
+    # the discrete lag, its target held from the sample before, adds one 1 ns step
+    assert values["tau_l"] == pytest.approx(41e-9, rel=0.01)
+    assert values["load_eta"] == pytest.approx(1 - 4 * values["tau_l"] / 10e-6)
+    unlagged = blocks.edges(static_sweep(), write_records(tmp_path, 0.0), 0.9)
+    assert abs(unlagged["tau_l"]) < 1e-9
+
+
+def test_load_pole_with_m_inverted_or_current_doubled_fails(tmp_path):
+    def inverted(record):
+        record[:, 3] = 1.8 - record[:, 3]
+        return record
+
+    def doubled(record):
+        record[:, 4] *= 2
+        return record
+    with pytest.raises(ValueError):
+        blocks.edges(static_sweep(), write_records(tmp_path, 40e-9, inverted), 0.9)
+    with pytest.raises(ValueError):
+        blocks.edges(static_sweep(), write_records(tmp_path, 40e-9, doubled), 0.9)
+    above, drawn_a, drawn_b = static_sweep()
+    with pytest.raises(ValueError):
+        blocks.edges((above, drawn_b, drawn_a), write_records(tmp_path, 40e-9), 0.9)
+
+
+def test_missing_short_or_garbled_multiplier_record_fails(tmp_path):
+    paths = write_records(tmp_path, 40e-9)
+    with pytest.raises(FileNotFoundError):
+        blocks.edges(static_sweep(), [*paths[:2], tmp_path / "absent.txt"], 0.9)
+    with pytest.raises(ValueError):
+        blocks.edges(static_sweep(), paths[:2], 0.9)
+    lines = paths[1].read_text().splitlines()
+    paths[1].write_text("\n".join(lines[:100] + [lines[100] + " 0.9"] + lines[101:]) + "\n")
+    with pytest.raises(ValueError):
+        blocks.edges(static_sweep(), paths, 0.9)
+    np.savetxt(paths[1], multiplier_record(0.2, 40e-9, periods=2))
+    with pytest.raises(ValueError):
+        blocks.edges(static_sweep(), paths, 0.9)
+    record = multiplier_record(0.2, 40e-9)
+    record[5000, 4] = np.nan
+    np.savetxt(paths[1], record)
+    with pytest.raises(ValueError):
+        blocks.edges(static_sweep(), paths, 0.9)
+
+
+def test_eta_counts_both_losses():
+    from model import bench
+    values = {"tau_f": 100e-9, "tau_l": 5e-9}
+    assert bench.eta(values) == pytest.approx(1 - 4 * 105e-9 / 10e-6)
+    assert "tau_l" in evaluate.PARAMETERS
