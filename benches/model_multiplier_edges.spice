@@ -24,8 +24,9 @@ xclock VDD VSS REF VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + PHI_S PHI_SB PHI_M PHI_MB M MB PARK PARK_B
 + GAIN0_B GAIN1_B GAIN2_B GAIN3_B GAIN4_B OFFS0_B OFFS1_B OFFS2_B OFFS3_B OFFS4_B clock_gen
 
-* tap above VMID in phase a; 2 kohm is near the ladder tap between S and OUT at the centre code
-vtap tap_source 0 pulse(0.9 {0.9+amplitude} 1u 2n 2n 4.998u 10u)
+* tap above VMID in phase a; 2 kohm is near the ladder tap between S and OUT at the centre code.
+* TAP moves after M has switched, as the TIA's output does; edges astride M's moved tau_l by 2 ns.
+vtap tap_source 0 pulse(0.9 {0.9+amplitude} 1.01u 20n 20n 4.98u 10u)
 rtap tap_source TAP 2k
 
 * the integrator holds P at vp, 5/9 of VMID

@@ -67,8 +67,8 @@ def derive(blocks, folder, supply, log=print):
             break
     else:
         log(f"note: the predicted gain code moved from {previous} to {trim.gain_code} after two front-end runs")
-    log(f"the model's eta, 1 - 4 (tau_f + tau_l) / T: 1 - 4 ({values['tau_f'] * 1e9:.2f}"
-        f" + {values['tau_l'] * 1e9:.2f}) ns / {REFERENCE_PERIOD * 1e6:g} us gives {eta(values):.5f}")
+    log(f"the model's eta, 1 - 4 (tau_f + tau_l) / T, with tau_f {values['tau_f'] * 1e9:.2f} ns,"
+        f" tau_l {values['tau_l'] * 1e9:.2f} ns and T {REFERENCE_PERIOD * 1e6:g} us: {eta(values):.5f}")
     details = {"eta": eta(values), "load_eta": edges["load_eta"],
                "standing_current_na": static["standing_current"] * 1e9,
                "front_end_current_na": front_end["front_end_current"] * 1e9,
