@@ -56,13 +56,14 @@ def derive(blocks, folder, supply, log=print):
     trim, = trims(folder, [values], supply, "model_trim_first")
     front_end = None
     for attempt in range(2):
-        front_end = blocks.front_end(trim.gain_code)
+        front_end = blocks.front_end(trim.gain_code, sweep)
         values = parameters(ladder, static, integrator, dac, front_end, edges)
         previous = trim.gain_code
         trim, = trims(folder, [values], supply, f"model_trim_{attempt}")
         log(f"front end at gain code {previous}: tau_f "
             + ", ".join(f"{tau * 1e9:.1f}" for tau in front_end["tau_f_each"])
-            + f" ns at 5, 15 and 30 uA; {values['tau_f'] * 1e9:.2f} ns from the slope")
+            + f" ns at 5, 15 and 30 uA; {values['tau_f'] * 1e9:.2f} ns from the slope;"
+            + f" tau_l {front_end['tau_l_check'] * 1e9:.2f} ns from its current drawn, a check")
         if trim.gain_code == previous:
             break
     else:
@@ -70,6 +71,7 @@ def derive(blocks, folder, supply, log=print):
     log(f"the model's eta, 1 - 4 (tau_f + tau_l) / T, with tau_f {values['tau_f'] * 1e9:.2f} ns,"
         f" tau_l {values['tau_l'] * 1e9:.2f} ns and T {REFERENCE_PERIOD * 1e6:g} us: {eta(values):.5f}")
     details = {"eta": eta(values), "load_eta": edges["load_eta"],
+               "tau_l_front_end_ns": front_end["tau_l_check"] * 1e9,
                "standing_current_na": static["standing_current"] * 1e9,
                "front_end_current_na": front_end["front_end_current"] * 1e9,
                "tap_offset_uv": front_end["tap_offset"] * 1e6,

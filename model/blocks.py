@@ -248,7 +248,9 @@ class Blocks:
         values = printed(self.run("offset_dac", len(CODES)))
         return offset_dac({code: values[f"into_{code}"] for code in CODES})
 
-    def front_end(self, gain_code, currents=FRONT_END_CURRENTS):
+    def front_end(self, gain_code, sweep, currents=FRONT_END_CURRENTS):
+        """tau_f from TAP alone; and tau_l once more, from the same records against the sweep, as a
+        check of the multiplier's own deck at the TIA's TAP."""
         control = [".options klu", ".control", "set wr_singlescale", "set numdgt=12",
                    f"alterparam code={gain_code}"]
         for index, current in enumerate(currents):
@@ -271,4 +273,6 @@ class Blocks:
             amplitudes.append(values[f"high_{index}"] - values[f"low_{index}"])
             correlations.append(correlation)
             drawn.append(mean)
-        return feedback_pole(amplitudes, correlations, drawn)
+        check = edges(sweep, [self.folder / f"front_end_{index}.txt" for index, _ in enumerate(currents)],
+                      self.supply / 2, FRONT_END_PERIODS)
+        return {**feedback_pole(amplitudes, correlations, drawn), "tau_l_check": check["tau_l"]}
