@@ -127,7 +127,7 @@ def static_prediction(sweep, time, tap, vmid, phase, drawn, threshold, periods=E
                       period=REFERENCE_PERIOD):
     """Means over the last whole periods of the current drawn out of P and of the current that the
     static sweeps (tap above VMID, drawn in phase a, drawn in phase b) give for the recorded TAP and
-    M; the static curves hold their end values outside the sweep."""
+    M; below VMID the static curves hold their values at VMID."""
     swept, drawn_a, drawn_b = (np.asarray(values, dtype=float) for values in sweep)
     if not all(np.all(np.isfinite(values)) for values in (time, tap, vmid, phase, drawn)):
         raise ValueError("the record holds a number that is not finite")
@@ -143,7 +143,7 @@ def static_prediction(sweep, time, tap, vmid, phase, drawn, threshold, periods=E
 
 def load_pole(predicted, drawn, period=REFERENCE_PERIOD):
     """tau_l from the current drawn out of P against the static prediction over the TAP amplitudes,
-    eta_l being the slope (so a standing current or charge injection does not count). Between the
+    the loads' eta being the slope (so a standing current or charge injection does not count). Between the
     choppers the signal is a square, so the loads lose tau_l at each edge as the TIA loses tau_f."""
     predicted, drawn = np.asarray(predicted, dtype=float), np.asarray(drawn, dtype=float)
     if predicted.size < 3 or predicted.shape != drawn.shape:
