@@ -486,6 +486,33 @@ def noise_parts(build, run):
         ["Contribution", "nA rms", "Share of the power, %"], rows)
 
 
+def noise_budget(build, run):
+    """The noise bench's budget by contributor: white and flicker parts, where the choppers put it, share."""
+    path = Path(build) / CHANNEL / "spec" / "noise" / "typical" / "post.log"
+    if not path.is_file():
+        raise FileNotFoundError(f"no noise log {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.startswith("budget, "):
+            continue
+        fields = line.split(", ")
+        if len(fields) != 6:
+            raise ValueError(f"{path}: unparsed budget line: {line}")
+        try:
+            white, flicker, share = float(fields[2]), float(fields[3]), float(fields[5])
+        except ValueError:
+            raise ValueError(f"{path}: unparsed budget line: {line}") from None
+        rows.append([fields[1][0].upper() + fields[1][1:], number(white), number(flicker), fields[4], f"{share:.1f}"])
+    if not rows:
+        raise ValueError(f"{path} has no budget table")
+    shares = sum(float(row[4]) for row in rows)
+    if not math.isclose(shares, 100, abs_tol=0.5):
+        raise ValueError(f"{path}: the budget's shares add to {shares:.1f} %")
+    return generated_note(["the noise bench's log"], run) + rst_table(
+        ["Contributor", "White, nA rms", "Flicker, nA rms", "Where the choppers put it", "Share of the power, %"],
+        rows, widths=[30, 12, 12, 30, 12])
+
+
 def device_footprint(path):
     """Area in um2 of a block's kit devices with their contacts, from its schematic: MOS
     (w + 0.5)(l + 1.0), res_high_po (w + 1.4)(l + 4.0) with its heads, MIM (w + 1)(l + 1)."""
@@ -910,6 +937,7 @@ def main(arguments=None):
     write(TABLES / "powerdown.rst", powerdown_split(build, options.run))
     write(TABLES / "trim_codes.rst", trim_codes(build, options.run, limits))
     write(TABLES / "noise.rst", noise_parts(build, options.run))
+    write(TABLES / "noise_budget.rst", noise_budget(build, options.run))
     write(TABLES / "areas.rst", block_areas(build, options.run))
 
     plot_transfer(build, options.run, limits, DOC / "transfer.png")

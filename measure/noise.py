@@ -13,13 +13,24 @@ GAIN = 40e3
 HARMONICS = (1, 3, 5, 7, 9)
 
 # instances whose noise the choppers move to the odd harmonics of REF before P
-# the quad already chops the pair, its tails and Rdeg; the chopped multiplier adds its loads and mirror here
+# the quad chops the pair, its tails and Rdeg; chopper 1, chopper 2 and the mirror swap chop the loads,
+# their copies and the mirror's halves
 CHOPPED = [
     "xchip.xmultiplier.xpair_*",
     "xchip.xmultiplier.xtail_*",
     "xchip.xmultiplier.xrdeg*",
     "xchip.xmultiplier.xquad*",
     "xchip.xmultiplier.xbias_n",
+    "xchip.xmultiplier.xchop_*",
+    "xchip.xmultiplier.xload_*",
+    "xchip.xmultiplier.xrload_*",
+    "xchip.xmultiplier.xcopy_*",
+    "xchip.xmultiplier.xrcopy_*",
+    "xchip.xmultiplier.xswap_*",
+    "xchip.xmultiplier.xmirror_swap_*",
+    "xchip.xmultiplier.xmirror_first_half",
+    "xchip.xmultiplier.xmirror_second_half",
+    "xchip.xmultiplier.xrmirror_*",
 ]
 
 # where each instance's noise goes, first match wins
@@ -63,6 +74,32 @@ PARTS = {
 COMPONENTS = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 
 SHARE_LISTED = 0.01
+
+# the datasheet's budget, by contributor; first match wins
+GROUPS = [
+    ("potentiostat control amplifier", ["xchip.xcontrol.*"]),
+    ("WE cascode", ["xchip.xbuffer.xcascode"]),
+    ("WE buffer amplifier", ["xchip.xbuffer.*"]),
+    ("cell resistors", ["xcell.*"]),
+    ("commutator", ["xchip.xcommutator.*"]),
+    ("TIA amplifier", ["xchip.xtia.*"]),
+    ("gain ladder", ["xchip.xladder.*"]),
+    ("multiplier pair and degeneration", ["xchip.xmultiplier.xpair_*", "xchip.xmultiplier.xrdeg*",
+                                          "xchip.xmultiplier.xquad*"]),
+    ("multiplier tails", ["xchip.xmultiplier.xtail_*", "xchip.xmultiplier.xbias_n"]),
+    ("multiplier loads and copies", ["xchip.xmultiplier.xchop_*", "xchip.xmultiplier.xload_*",
+                                     "xchip.xmultiplier.xrload_*", "xchip.xmultiplier.xcopy_*",
+                                     "xchip.xmultiplier.xrcopy_*"]),
+    ("multiplier mirror", ["xchip.xmultiplier.xmirror_*", "xchip.xmultiplier.xrmirror_*"]),
+    ("multiplier chopper 2 and cascodes", ["xchip.xmultiplier.*"]),
+    ("integrator R3", ["xchip.xintegrator.xr3_*"]),
+    ("integrator Ra", ["xchip.xintegrator.xra_*"]),
+    ("integrator amplifier", ["xchip.xintegrator.*"]),
+    ("offset DAC", ["xchip.xdac.*"]),
+    ("clock generator", ["xchip.xclock.*"]),
+    ("bias", ["xchip.xbias.*"]),
+    ("bench pins", ["*"]),
+]
 
 
 def read_raw(path):
@@ -298,10 +335,36 @@ def renamed(table, names):
     return merged
 
 
+def group(name):
+    for label, patterns in GROUPS:
+        if any(fnmatch.fnmatchcase(name, pattern) for pattern in patterns):
+            return label
+    raise ValueError(f"no group for {name}")
+
+
+def budget_lines(rows, total):
+    """One line a contributor: white and flicker nA rms, where the choppers put it, share."""
+    sums = {}
+    for name, where, white, flicker in rows:
+        entry = sums.setdefault(group(name), [0.0, 0.0, []])
+        entry[0] += white
+        entry[1] += flicker
+        if WHERE[where] not in entry[2]:
+            entry[2].append(WHERE[where])
+    lines = ["budget table: contributor, white nA rms, flicker nA rms, where, share of the power %"]
+    for label, _ in GROUPS:
+        if label in sums:
+            white, flicker, wheres = sums[label]
+            lines.append(f"budget, {label}, {np.sqrt(white) * 1e9:.3f}, {np.sqrt(flicker) * 1e9:.3f}, "
+                         f"{' and '.join(wheres)}, {100 * (white + flicker) / total:.2f}")
+    return lines
+
+
 def report(rows, parts):
-    """The log's lines: parts, the per-device table and the figure."""
+    """The log's lines: parts, the budget by contributor, the per-device table and the figure."""
     total = sum(parts.values())
     lines = [f"{part}: {np.sqrt(power) * 1e9:.3f} nA rms" for part, power in parts.items()]
+    lines += budget_lines(rows, total)
     lines.append("per-device table: device, name, white nA rms, flicker nA rms, where, share of the power %")
     groups = [("the circuit", lambda where: where not in ("cell", "bench")),
               ("the cell's own resistors, not the circuit's", lambda where: where == "cell"),

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -73,8 +74,11 @@ def test_chopper_removes_flicker_and_keeps_white_noise():
 
 
 def test_the_chopped_list_moves_an_instance():
-    assert noise.place("xchip.xmultiplier.xload_sink") == "baseband"
-    assert noise.place("xchip.xmultiplier.xload_sink", ["xchip.xmultiplier.xload_*"]) == "chopped"
+    assert noise.place("xchip.xmultiplier.xcascode_sink") == "baseband"
+    assert noise.place("xchip.xmultiplier.xcascode_sink", ["xchip.xmultiplier.xcascode_*"]) == "chopped"
+    assert noise.place("xchip.xmultiplier.xload_tap") == "chopped"
+    assert noise.place("xchip.xmultiplier.xmirror_first_half") == "chopped"
+    assert noise.place("xchip.xmultiplier.xmirror_cascode_in") == "baseband"
     assert noise.place("xchip.xmultiplier.xpair_tap") == "chopped"
     assert noise.place("xcell.rre") == "cell"
     assert noise.place("rmid") == "bench"
@@ -146,6 +150,19 @@ def test_report_lines_add_up_for_the_datasheet():
     devices = [line.split(", ") for line in lines if line.startswith("device, ")]
     assert [fields[1] for fields in devices] == ["xchip.xintegrator.xload", "xchip.xbuffer.xinput_sense", "xcell.rre"]
     assert sum(float(fields[5]) for fields in devices) == pytest.approx(100, abs=0.05)
+    budget = [line.split(", ") for line in lines if line.startswith("budget, ")]
+    assert [fields[1] for fields in budget] == ["WE buffer amplifier", "cell resistors", "integrator amplifier"]
+    assert sum(float(fields[5]) for fields in budget) == pytest.approx(100, abs=0.05)
+
+
+def test_every_multiplier_device_has_a_budget_group():
+    devices = noise.netlist_instances(Path("netlist/multiplier.spice").read_text())["multiplier"]
+    groups = {name: noise.group(f"xchip.xmultiplier.{name}") for name in devices}
+    assert groups["xload_tap"] == groups["xrcopy_vmid"] == "multiplier loads and copies"
+    assert groups["xmirror_first_half"] == groups["xrmirror_second"] == "multiplier mirror"
+    assert groups["xswap_a_tap"] == groups["xcascode_sink"] == "multiplier chopper 2 and cascodes"
+    assert noise.group("xchip.xintegrator.xr3_7") == "integrator R3"
+    assert noise.group("xchip.xintegrator.xra_16") == "integrator Ra"
 
 
 def write_raw(path, names, values, points=None):

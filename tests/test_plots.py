@@ -147,6 +147,22 @@ def test_wakeup_record_must_hold_the_declared_columns(tmp_path):
         plots.read_wakeup(path)
 
 
+def test_noise_budget_rows_and_shares(tmp_path):
+    log = ("budget table: contributor, white nA rms, flicker nA rms, where, share of the power %\n"
+           "budget, multiplier tails, 1.500, 1.600, chopped to odd harmonics, {}\n"
+           "budget, WE buffer amplifier, 2.000, 1.000, baseband and odd harmonics, 60.00\n")
+    path = tmp_path / "concorr" / "spec" / "noise" / "typical" / "post.log"
+    write(path, log.format("40.00"))
+    table = "\n".join(plots.noise_budget(tmp_path, "a run"))
+    assert "Multiplier tails" in table and "WE buffer amplifier" in table and "a run" in table
+    write(path, log.format("20.00"))
+    with pytest.raises(ValueError, match="add to"):
+        plots.noise_budget(tmp_path, "a run")
+    write(path, log.format("forty"))
+    with pytest.raises(ValueError, match="unparsed"):
+        plots.noise_budget(tmp_path, "a run")
+
+
 def test_noise_parts_must_add_up(tmp_path):
     log = "front end at baseband: 3.000 nA rms\ncorrelator and integrator: 4.000 nA rms\ninput_noise_na = {}\n"
     write(tmp_path / "concorr" / "spec" / "noise" / "typical" / "post.log", log.format(5.0))
