@@ -1,9 +1,10 @@
 CONFIG := signoff/concorr.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the crossings run outside CI, as the specification runs them (make crossings-run)
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 DRAWN := bias we_buffer commutator tia_amp gain_ladder
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo python-packages test unit layout pictures signoff multiplier-offset datasheet crossings logic flow model linearity
+.PHONY: demo python-packages test unit layout pictures signoff multiplier-offset multiplier-headroom crossings-run datasheet crossings logic flow model linearity
 
 # the function bench simulates the drawn blocks from their GDS, and its measurement imports numpy
 demo: python-packages layout
@@ -65,9 +66,18 @@ signoff: layout model logic flow
 
 test: unit signoff
 
-# block sweep, outside CI
+# block runs outside CI: the chopped multiplier's offset at P over 40 mismatch seeds at typical and at
+# each corner without mismatch, and the quad's and pair's headroom over TAP at slow_cold in both phases
 multiplier-offset:
 	python3 -m measure.multiplier_offset
+	python3 -m measure.multiplier_offset --corners
+
+multiplier-headroom:
+	python3 -m measure.multiplier_headroom slow_cold
+
+# every configuration's rows at the crossings of the supply, temperature and sheet ranges, outside CI
+crossings-run: layout model logic flow
+	signoff run signoff/crossings.toml
 
 # the model at 26 currents and each corner, outside CI, recorded in doc/linearity.rst even when a
 # corner fails; each sim empties its run folder, so its log is kept under build/linearity
