@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading the specification and the pl
 calculation and no simulation. A second review of the plan added cases 14 to 17. A review of the
 drawn core and the logic plan added cases 18 to 22, the review of the first landing added cases
 23 to 27, and a review of the signed-off channel, with ammeters on every block, added cases 28
-to 30. Each row gives the failing case as found, its severity, the fix, and the test or run that
+to 30. A reading of the plan for a chopped back end against worst cases added cases 31 to 34. Each row gives the failing case as found, its severity, the fix, and the test or run that
 covers it.
 
 .. list-table::
@@ -223,3 +223,38 @@ covers it.
      - The record's tables are generated from a run's spec/values.csv by ``make crossings``,
        which names the run and fails on a missing or garbled value or row.
      - tests/test_plots.py; the record's tables, which name their run
+   * - 31
+     - Between the two choppers the signal is a square, so the loads' time constant tau_L is lost
+       at every edge as tau_f is: eta = 1 - 4 (tau_f + tau_L)/T. Loads with tau_L near 170 ns
+       would cost 7% of the gain and push the fast corner to code 31, and 10 to 20 ns breaks
+       the model row.
+     - gain row and model row fail
+     - Short loads 128 um wide with 25 mV of degeneration, tau_L at most 5 ns; tau_l in the
+       model's eta; Rdeg resized so that the centre code is 12 again.
+     - the model bench, which measures tau_l from the multiplier under clock_gen's M and MB against
+       its static sweep at every corner and prints it with eta; model_agreement; the trim codes
+       of the transfer bench; function_corners
+   * - 32
+     - P takes the output branch of the mirror only, so two choppers leave the mirror's mismatch
+       and flicker at baseband.
+     - noise goal missed
+     - The mirror's two halves swap diode and output roles on the edges of M and MB.
+     - the noise bench's budget by contributor and per-device table, which place the loads'
+       and the mirror's halves' noise where the choppers put it
+   * - 33
+     - Loads in strong inversion and chopper 1's drop put the quad's drains near 0.45 to 0.5 V
+       at slow_cold, and the TAP-side pair left saturation above about 20 uA.
+     - linearity and gain fail at slow_cold
+     - Degenerated short loads at 25 mV; the quad and chopper 1 are lvt switches on their own
+       p-wells, so the quad works as a switch in triode and its drop is what it takes from the
+       pair's headroom.
+     - ``make multiplier-headroom``: TAP swept to 1.26 V at slow_cold with REF held in each phase,
+       printing vds - vdsat of the pair and the quad, the on quad's and chopper 1's drops
+   * - 34
+     - Each swap of chopper 2 and of the mirror moves C_x (V_1 - V_2) between the nodes that it
+       joins, on average 4 f C_x (V_1 - V_2), about 200 nA a volt at the input.
+     - offset rows at risk across temperature
+     - Chopper 2 between the copies and their long cascodes, where both sides sit within a few mV;
+       small switches.
+     - offset at slow_cold and fast_hot with the codes held (the transfer bench); the pumped
+       currents printed by ``make multiplier-headroom``; ``make multiplier-offset`` over 40 seeds
