@@ -8,20 +8,9 @@ vmid vmid_source 0 0.9
 rmid vmid_source VMID 50
 vwe vwe_source 0 0.65
 rwe vwe_source VWE 50
-ven ENABLE 0 {vdd}
-venb ENABLE_B 0 0
 
-* bias lines from bench sources, 10 Mohm across each
-iwe BIAS_WE_P 0 10u
-rwe_line BIAS_WE_P VDD 10meg
-itia_n VDD BIAS_TIA_N 10u
-rtia_n BIAS_TIA_N 0 10meg
-itia_p BIAS_TIA_P 0 10u
-rtia_p BIAS_TIA_P VDD 10meg
-imult_n 0 BIAS_MULT_N 10u
-rmult_n BIAS_MULT_N 0 10meg
-imult_p BIAS_MULT_P 0 10u
-rmult_p BIAS_MULT_P VDD 10meg
+* bias lines from the bias block
+.include model_bias.spice
 
 * reference as at the bench pins, high is phase a; ref_level holds a phase for op
 vref ref_source 0 dc {ref_level} pulse(0 {vdd} 1u 1n 1n 4.999u 10u)

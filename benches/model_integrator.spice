@@ -5,14 +5,11 @@ vss VSS 0 0
 .param vmid_level=0.9
 vmid vmid_source 0 {vmid_level}
 rmid vmid_source VMID 50
-ven ENABLE 0 {vdd}
-venb ENABLE_B 0 0
 vpark PARK 0 0
 vpark_b PARK_B 0 {vdd}
 
-* bias line from a bench source, 10 Mohm across it
-iint BIAS_INT_P 0 10u
-rint BIAS_INT_P VDD 10meg
+* bias lines from the bias block
+.include model_bias.spice
 
 isignal P 0 dc 0 ac 1
 xintegrator VDD VSS VMID P VOUT VOUT PARK PARK_B BIAS_INT_P ENABLE ENABLE_B integrator

@@ -6,14 +6,9 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vmid vmid_source 0 0.9
 rmid vmid_source VMID 50
-ven ENABLE 0 {vdd}
-venb ENABLE_B 0 0
 
-* bias lines from bench sources, 10 Mohm across each
-imultn 0 BIAS_MULT_N 10u
-rmultn BIAS_MULT_N 0 10meg
-imultp BIAS_MULT_P 0 10u
-rmultp BIAS_MULT_P VDD 10meg
+* bias lines from the bias block
+.include model_bias.spice
 
 * reference as at the bench pins, high is phase a
 vref ref_source 0 pulse(0 {vdd} 1u 2n 2n 4.998u 10u)

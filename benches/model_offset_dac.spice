@@ -5,12 +5,9 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vmid vmid_source 0 0.9
 rmid vmid_source VMID 50
-ven ENABLE 0 {vdd}
-venb ENABLE_B 0 0
 
-* bias line from a bench source, 10 Mohm across it
-idac 0 BIAS_DAC_N 10u
-rdac BIAS_DAC_N 0 10meg
+* bias lines from the bias block
+.include model_bias.spice
 
 * code bits and their complements
 voffs0 OFFS0 0 {vdd*(floor(code/1) - 2*floor(code/2))}

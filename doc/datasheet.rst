@@ -31,10 +31,13 @@ Block diagram
 A regulated cascode (we_buffer) holds WE at VWE and passes the sensor current to D, and the control
 amplifier (ctrl_amp) drives CE so that RE sits 0.4 V below WE. The commutator steers the current
 into the TIA summing node S while REF is high (phase A) and into VMID while REF is low (phase B).
-The gain ladder is the TIA's feedback string, so TAP rises by I x Rk above VMID in phase A only. The
-multiplier draws Gm x (TAP - VMID) out of P in phase A and pushes it into P in phase B, so the TIA
-offset, present in both phases, cancels at P. The integrator's op-amp holds P at 5/9 VMID, and
-Ra = R3 from VMID to P sets the output at zero current to VMID/9 from resistor ratios alone.
+The gain ladder is the TIA's feedback string, so TAP rises by I x Rk above VMID in phase A only.
+The multiplier draws Gm x (TAP - VMID) out of P in phase A and pushes it into P in phase B, so the
+TIA offset, present in both phases, cancels at P. Inside the multiplier two more choppers on the
+same edges swap the quad's outputs between the two load branches and back, and the output mirror's
+halves swap roles, so the loads' and the mirror's offset and flicker leave at 100 kHz too. The
+integrator's op-amp holds P at 5/9 VMID, and Ra = R3 from VMID to P sets the output at zero current
+to VMID/9 from resistor ratios alone.
 
 Pins
 ----
@@ -191,15 +194,22 @@ Wake-up
       bench's records of |run|.
 
 Noise
-   ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise. The
-   front end's noise (the potentiostat with the cell) is taken at baseband and at the odd
-   harmonics of 100 kHz that the commutator folds down; the TIA and string noise at 100 kHz folded
-   by the square wave; the multiplier output and integrator noise at baseband over the channel's
+   ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise, made in
+   both phases of REF. Each device's noise is placed where the choppers put it: the front end's
+   (the potentiostat with the cell) at baseband and at the odd harmonics of 100 kHz that the
+   commutator folds down; the TIA, the string, the multiplier's pair and quad, and its loads and
+   output mirror, which two choppers and the mirror's swapped halves carry, at 100 kHz folded by
+   the square wave; the multiplier's tails and the integrator at baseband over the channel's
    transimpedance. Each is integrated over the integrator's noise bandwidth, 1/(4 tau). Noise at
-   VOUT in phase B counts the TIA's baseband noise once more, so the estimate is high. The
-   correlator and integrator at baseband lead, followed by the front end's folded noise:
+   VOUT in phase B counts the TIA's baseband noise once more, so the estimate is high. By path:
 
    .. include:: tables/noise.rst
+
+   By contributor, with the white and flicker parts of each:
+
+   .. include:: tables/noise_budget.rst
+
+   The WE buffer and the potentiostat's control amplifier, which reach WE through the cell, lead.
 
 Power
    The active power is the VDD power less the sensor's share, at 20 uA. The power-down current
@@ -216,8 +226,11 @@ Stability
 
 Model
    The Verilog-A model of the channel (OpenVAF, continuous time only) takes its gain, offset,
-   nonlinearity and wake-up time constant from block simulations made at the same corner. The TIA
-   lag comes from a transient of tia_amp, gain_ladder and commutator under clock_gen's phases. The
+   nonlinearity and wake-up time constant from block simulations made at the same corner. The
+   correlator keeps eta = 1 - 4 (tau_f + tau_l) / T of the settled TAP: tau_f, the TIA's lag, comes
+   from a transient of tia_amp, gain_ladder and commutator under clock_gen's phases, and tau_l, the
+   multiplier loads' lag at each chopper edge, from a transient of the multiplier under clock_gen's
+   M and MB against its static sweep. The blocks take their bias lines from the bias block. The
    model is held to the transistors at 5, 15 and 30 uA, each at the codes that the model predicts
    for 40 mV/uA; its agreement is in the table. No parameter is fitted to the channel's own
    transient. The model at 26 currents from 5 to 30 uA at each corner is recorded in the
@@ -242,18 +255,18 @@ Rows not met
 
 .. include:: tables/not_met.rst
 
-The noise and trim yield rows are stretch rows and gate nothing. The front end's noise folded from
-100 kHz and the correlator and integrator at baseband lead, and the potentiostat and multiplier
-noise are still to be designed down. The trim yield needs a finer gain step than the 5-bit ladder
-gives, about 1.05%, that is a sixth gain bit.
+The noise and trim yield rows are stretch rows and gate nothing. With the back end chopped, the
+WE buffer and the control amplifier lead the noise budget; their flicker through the cell is
+still to be designed down. The trim yield needs a finer gain step than the 5-bit ladder gives,
+about 1.05%, that is a sixth gain bit.
 
 Area
 ----
 
 The drawn blocks' areas come from their own sign-off configurations. The other blocks are
 estimated from their schematics: the footprint of each kit device with its contacts, times the
-median ratio of drawn area to footprint over the drawn blocks. The integrator's 120.7 pF C2 and
-the multiplier's wide PMOS loads dominate.
+median ratio of drawn area to footprint over the drawn blocks. The integrator's 120.7 pF C2 dominates;
+the multiplier's loads, chopped, are short.
 
 .. include:: tables/areas.rst
 

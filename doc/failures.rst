@@ -132,6 +132,44 @@ WE held 4.2 mV below VWE at typical and 6.6 mV at slow_cold (block deck, 30 uA)
    PMOS gave 1.81 mV but took the cascode loop to 58.2 degrees at typical. The PMOS mirror is
    16/0.5 over 8/2, for 1.95 mV and 65.6 degrees (we_buffer_hold, loop_cascode, slow_cold).
 
+Chopped back end
+----------------
+
+Electrode noise of the front end left leading (noise, typical)
+   With the back end chopped, the WE buffer's and the control amplifier's flicker led the budget.
+   The WE buffer took four times the current and its mirrors four times the width, and the control
+   amplifier a 20 uA tail, a 40/1 um pair and 39 pF on VRE. The buffer's first pair, 80/0.3 um,
+   left its tail 44 mV at ss, -10 C and 1.62 V; a 160/0.15 um pair of the same area leaves it 0.2 V.
+
+Noise estimate of 15.96 nA on the chopped multiplier (noise, typical)
+   The noise bench's list of chopped devices still named only the quad and the pair, so it counted
+   the loads and their copies at baseband, 5.9 nA of flicker each, and the mirror's halves at
+   5.1 nA, though the choppers carry all of them to 100 kHz. The list now names them, and the same
+   netlists give 7.82 nA.
+
+Cascode mismatch after chopper 2 (make multiplier-offset)
+   The cascodes between chopper 2 and P, 8/1 um in 18 units, were the largest offset at P left:
+   their mismatch moves a foot, and the copy's vsd with it. They are 8/2 um in 72 units.
+
+Centre code 11 at typical (function and transfer, typical)
+   With Rdeg units of 28.7 um the function bench gave 40.648 mV/uA at code 12 and the trim chose
+   code 11. Units of 29.2 um give 40.083 mV/uA at code 12.
+
+tau_l moved 2 ns by the model deck's edges (model, typical)
+   The model's multiplier deck first stepped TAP on M's edges, so each TAP edge sat astride the
+   quad's switching and tau_l moved by about 2 ns with the step's timing. TAP now moves 10 ns after
+   M with 20 ns edges, as the TIA's output does.
+
+Model agreement of 0.526% at fast_hot (model, fast_hot)
+   The model fell below the transistors by an error growing about as the square of the current,
+   5.26 mV at 30 uA. Two causes were found in the model's block decks. Their bias lines came from
+   10 uA bench sources with 10 Mohm across them, where the channel takes them from the bias block,
+   and they set the multiplier's Gm and the TIA's pole; the decks now include the bias block as the
+   channel does. And the static fit took a quadratic with a free constant for the degenerated
+   pair's odd transfer, which put the model above the sweep at low TAP; it is now a linear and a
+   cubic term from zero, and the model's compression is a TAP^2 term. Both together give MODEL_FAST
+   at fast_hot; their shares were not run apart.
+
 Layout
 ------
 

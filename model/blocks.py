@@ -52,7 +52,9 @@ def ladder(taps, strings):
 
 def multiplier(tap, drawn_a, drawn_b):
     """reff (Gm = 2 / reff) and compression from the current drawn out of P in phase a against TAP
-    above VMID, and the standing current drawn at TAP = VMID, the mean of both phases."""
+    above VMID, and the standing current drawn at TAP = VMID, the mean of both phases. The degenerated
+    pair's transfer is odd, so the signal is fitted from zero with a linear and a cubic term; a
+    quadratic with a free constant, which the model dropped, put the model above the sweep at low TAP."""
     tap, drawn_a, drawn_b = (np.asarray(values, dtype=float) for values in (tap, drawn_a, drawn_b))
     if tap.size < 5 or tap.shape != drawn_a.shape or tap.shape != drawn_b.shape:
         raise ValueError("the multiplier sweep needs five or more points in both phases")
@@ -61,10 +63,11 @@ def multiplier(tap, drawn_a, drawn_b):
     inside = tap <= TAP_RANGE + 1e-9
     signal_a = drawn_a - drawn_a[0]
     signal_b = drawn_b - drawn_b[0]
-    _, linear, square = np.polynomial.polynomial.polyfit(tap[inside], signal_a[inside], 2)
+    basis = np.column_stack([tap[inside], tap[inside] ** 3])
+    (linear, cubic), *_ = np.linalg.lstsq(basis, signal_a[inside], rcond=None)
     if not linear > 0 or not np.all(signal_b[1:] < 0):
         raise ValueError("phase a must draw and phase b push current out of P as TAP rises")
-    return {"reff": 2 / linear, "compression": -square / linear,
+    return {"reff": 2 / linear, "compression": -cubic / linear,
             "standing_current": 0.5 * (drawn_a[0] + drawn_b[0])}
 
 
@@ -169,9 +172,16 @@ def edges(sweep, records, threshold, periods=EDGE_PERIODS):
     return {**load_pole(predicted, drawn), "edge_predicted": predicted, "edge_drawn": drawn}
 
 
-def feedback_pole(amplitudes, correlations, drawn, period=REFERENCE_PERIOD):
+def transfer(tap, compression):
+    """The multiplier's signal against TAP above VMID, over its slope at zero."""
+    tap = np.asarray(tap, dtype=float)
+    return tap * (1 - compression * tap ** 2)
+
+
+def feedback_pole(amplitudes, correlations, drawn, compression=0.0, period=REFERENCE_PERIOD):
     """tau_f from the correlated TAP against its settled amplitude over the currents, eta / 2 being
-    the slope (so an offset at TAP does not count); and the current drawn out of P at zero signal."""
+    the slope (so an offset at TAP does not count); and the current drawn out of P at zero signal,
+    from a line through the drawn current against the multiplier's transfer of the amplitude."""
     amplitudes, correlations, drawn = (np.asarray(values, dtype=float) for values in (amplitudes, correlations, drawn))
     if amplitudes.size < 3 or amplitudes.shape != correlations.shape or amplitudes.shape != drawn.shape:
         raise ValueError("tau_f needs three or more currents")
@@ -181,7 +191,7 @@ def feedback_pole(amplitudes, correlations, drawn, period=REFERENCE_PERIOD):
     eta = 2 * slope
     if not 0.5 < eta <= 1:
         raise ValueError(f"eta {eta:.4f} is outside 0.5 to 1")
-    zero_signal = np.polynomial.polynomial.polyfit(amplitudes, drawn, min(2, amplitudes.size - 1))[0]
+    _, zero_signal = np.polyfit(transfer(amplitudes, compression), drawn, 1)
     return {"tau_f": (1 - eta) * period / 4, "tap_offset": offset, "front_end_current": zero_signal,
             "tau_f_each": [(1 - 2 * c / a) * period / 4 for a, c in zip(amplitudes, correlations)]}
 
@@ -275,4 +285,5 @@ class Blocks:
             drawn.append(mean)
         check = edges(sweep, [self.folder / f"front_end_{index}.txt" for index, _ in enumerate(currents)],
                       self.supply / 2, FRONT_END_PERIODS)
-        return {**feedback_pole(amplitudes, correlations, drawn), "tau_l_check": check["tau_l"]}
+        compression = multiplier(*sweep)["compression"]
+        return {**feedback_pole(amplitudes, correlations, drawn, compression), "tau_l_check": check["tau_l"]}

@@ -21,7 +21,7 @@ module concorr_model(VDD, VSS, VMID, VWE, EN, HOLD, GAIN0, GAIN1, GAIN2, GAIN3, 
     parameter real tau_l = 0.0;
     parameter real period = 10e-6 from (0:inf);
 
-    // multiplier: Gm = 2 / reff, its slope falling by compression per volt at TAP
+    // multiplier: Gm = 2 / reff, the degenerated pair's odd transfer falling by compression x TAP^2
     parameter real reff = 102e3 from (0:inf);
     parameter real compression = 0.0;
 
@@ -85,7 +85,7 @@ module concorr_model(VDD, VSS, VMID, VWE, EN, HOLD, GAIN0, GAIN1, GAIN2, GAIN3, 
         rk = ladder_unit * (ladder_base + ladder_step * gain_code);
         eta = 1 - 4 * (tau_f + tau_l) / period;
         tap = sensor * rk;
-        drawn = eta * tap * (1 - compression * tap) / reff;
+        drawn = eta * tap * (1 - compression * tap * tap) / reff;
         linear = intercept_ratio * V(VMID, VSS) + offset + r3 * drawn
                - r3 * dac_step * (offset_code - dac_zero_code);
 

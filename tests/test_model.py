@@ -29,17 +29,27 @@ def test_ladder_with_a_missing_or_falling_code_fails():
         blocks.ladder(taps, strings)
 
 
-def multiplier_sweep(reff=102e3, compression=0.05, standing=2e-9):
+def multiplier_sweep(reff=102e3, compression=0.1, standing=2e-9):
     tap = np.arange(0, 0.41, 0.01)
-    signal = 2 / reff * tap * (1 - compression * tap)
+    signal = 2 / reff * tap * (1 - compression * tap ** 2)
     return tap, standing + signal, standing - signal
 
 
 def test_multiplier_gives_reff_and_compression():
-    values = blocks.multiplier(*multiplier_sweep(reff=80e3, compression=0.05, standing=2e-9))
+    values = blocks.multiplier(*multiplier_sweep(reff=80e3, compression=0.1, standing=2e-9))
     assert values["reff"] == pytest.approx(80e3, rel=1e-6)
-    assert values["compression"] == pytest.approx(0.05, rel=1e-6)
+    assert values["compression"] == pytest.approx(0.1, rel=1e-6)
     assert values["standing_current"] == pytest.approx(2e-9)
+
+
+def test_multiplier_keeps_the_odd_transfer_at_low_tap():
+    # a degenerated pair's odd transfer, known at 44 mV: the fit holds it within 0.01 %
+    tap, drawn_a, drawn_b = multiplier_sweep(reff=93e3, compression=0.11)
+    values = blocks.multiplier(tap, drawn_a, drawn_b)
+    expected = 2 / 93e3 * 0.044 * (1 - 0.11 * 0.044 ** 2)
+    fitted = 2 / values["reff"] * blocks.transfer(0.044, values["compression"])
+    assert fitted == pytest.approx(expected, rel=1e-4)
+    assert blocks.transfer(0.3, 0.11) == pytest.approx(0.3 * (1 - 0.11 * 0.09))
 
 
 def test_multiplier_with_swapped_phases_fails():

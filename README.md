@@ -115,12 +115,14 @@ signoff/pending, which the test command prints.
 | `make logic` | maps rtl/sequencer.sv on the kit's cells with Yosys and writes the gate-level SPICE that the macro benches run, build/logic/sequencer.spice |
 | `make layout` | builds build/layout/BLOCK.gds of the five drawn blocks from their scripts |
 | `make pictures` | remakes the layout pictures doc/layout_BLOCK.png from the built GDS |
-| `make test` | runs the unit tests, builds the layout, the model, the logic and the flow, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the unit tests, builds the layout, the model, the logic and the flow, then `signoff run` whole on every configuration in signoff/ but crossings, then prints signoff/pending |
 | `make model` | compiles the channel's Verilog-A model, model/concorr.va, to build/model/concorr.osdi with OpenVAF |
 | `make linearity` | a sweep outside CI: the model at 26 currents from 5 to 30 uA at each corner, with its parameters from that corner's block simulations, recorded in the document Linearity on the model, failures too |
 | `make datasheet BUILD=... RUN="..."` | installs numpy and matplotlib and remakes the datasheet's tables in doc/tables/ and its plots from a sign-off run's spec/values.csv and run folders |
 | `make crossings BUILD=... RUN="..."` | remakes the tables of the document Crossings in doc/tables/ from signoff/crossings.toml and a sign-off run of it |
-| `make multiplier-offset` | a block sweep outside CI: the multiplier's unchopped mirror offset at P over 40 mismatch seeds at typical, against its 25 nA sigma budget |
+| `make multiplier-offset` | a block sweep outside CI: the chopped multiplier's mean current at P over 40 mismatch seeds at typical, against its 2 nA sigma budget (25 nA at the input), with the ripple that its chopped offset leaves at VOUT, and then at each corner without mismatch |
+| `make multiplier-headroom` | a block sweep outside CI: TAP swept to 1.26 V at slow_cold with REF held in each phase, printing vds - vdsat of the pair and the quad, the drops of the on quad and of chopper 1, and the currents that chopper 2's and the mirror's swaps pump into P |
+| `make crossings-run` | `signoff run` of signoff/crossings.toml: every channel row at the crossings of the supply, temperature and sheet ranges, outside CI as the specification runs them |
 
 ## CI time
 
