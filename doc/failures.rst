@@ -167,7 +167,7 @@ Model agreement of 0.526% at fast_hot (model, fast_hot)
    and they set the multiplier's Gm and the TIA's pole; the decks now include the bias block as the
    channel does. And the static fit took a quadratic with a free constant for the degenerated
    pair's odd transfer, which put the model above the sweep at low TAP; it is now a linear and a
-   cubic term from zero, and the model's compression is a TAP^2 term. Both together give MODEL_FAST
+   cubic term from zero, and the model's compression is a TAP^2 term. Both together give 0.235%
    at fast_hot; their shares were not run apart.
 
 Layout
