@@ -175,20 +175,25 @@ runs the same trim before its 2.03 ms record of two wake-ups.
 
 ## Blocks
 
-| Block | Design | VDD current at typical, from block decks written while designing and not kept |
+| Block | Design | VDD current at typical |
 |---|---|---|
 | bias | high-swing cascode references from IBIAS, 10 uA lines to every block, EN buffers, a 40/0.5 um pfet header with 20 pF in sixteen MIM units making VDDL; drawn | 40 uA, 30 uA of it in the lines to tia_amp, multiplier and offset_dac |
-| we_buffer | PMOS-input symmetrical OTA with self-cascoded mirrors driving an 80/0.25 um nfet_01v8_lvt cascode from WE to D, 0.8 pF on the cascode gate; drawn with an interdigitated pair | 20 uA |
-| ctrl_amp | two-stage Miller op-amp with a PMOS input at 0.25 V and an NMOS sink on CE, VRE from 13 equal units | 40 uA |
+| we_buffer | PMOS-input symmetrical OTA, a 160/0.15 um pair on a 20 uA tail, with self-cascoded mirrors driving an 80/0.25 um nfet_01v8_lvt cascode from WE to D, 5 pF in four units on the cascode gate; drawn with an interdigitated pair | 48 uA |
+| ctrl_amp | two-stage Miller op-amp with a 40/1 um PMOS pair at 0.25 V on a 20 uA tail, 4/8 um NMOS loads and an NMOS sink on CE, VRE from 13 equal units filtered by 39 pF | 50 uA |
 | commutator | three transmission gates (D to S, D to VMID, and the hold bypass) in isolated wells tied to VMID; drawn, p-well on deep n-well inside a VSS ring | none |
-| tia_amp | NMOS-input folded cascode with a common-centroid lvt pair, and a folded-cascode two-stage unity-gain buffer; drawn | 134 uA |
+| tia_amp | NMOS-input folded cascode with a common-centroid lvt pair, and a folded-cascode two-stage unity-gain buffer; drawn | 135 uA |
 | gain_ladder | 97 equal res_high_po units, taps 65 + k units above S, 9.37 pF across the string, a five-level tree of transmission gates; drawn in three rows with dummies, p-well on deep n-well inside a VSS ring | none |
-| multiplier | degenerated NMOS pair at VMID and TAP, NMOS quad on M and MB, degenerated cascoded mirrors to P | 47 uA |
+| multiplier | degenerated NMOS pair at VMID and TAP, an lvt NMOS quad on M and MB; chopper 1 swaps the quad's outputs between two short degenerated PMOS loads, chopper 2 swaps the load copies back ahead of their long cascodes, and the NMOS output mirror's halves swap diode and output roles on the same edges, so the loads' and the mirror's offset and flicker leave at 100 kHz | 47 uA |
 | integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF with Rz = 830 ohm, the hold switch | 46 uA |
-| offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 1 uA |
+| offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 0.8 uA |
 | clock_gen | on VDDL: REF receiver, the pin's one load, and one buffer driving every internal copy of REF; 2.0 ns of make-before-break overlap between PHI_S and PHI_M at fast_hot and 4.3 ns at slow_cold, M and MB within 61 ps of each other (a block deck written while designing and not kept), PARK, code complements | 0.2 uA |
 | wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down; every device that is off in power-down is 0.5 um long | 0.43 nA once released, 54 nA at fast_hot, the leakage of the short threshold pfet |
 | sequencer | on VDDL, clocked by REF: rtl/sequencer.sv, mapped by Yosys on the kit's sky130_fd_sc_hd cells; a two-stage synchroniser on RESET_B, HOLD for 30 REF cycles, READY at 75 | below 1 uA, from VDDL |
+
+The VDD currents of the analog blocks come from the powerdown bench's ammeters in a copy with
+EN high and 20 uA, read at 100 us in the hold, at typical on commit 1df0d00 (a run made while
+designing and not kept); those of clock_gen, wake_reset and the sequencer from block decks
+written while designing and not kept.
 
 No block has a second stable state. Every current is a copy of IBIAS, which the bench sinks from a
 current source: the bias block's NMOS reference is a diode on it and its PMOS reference is fed by
