@@ -172,7 +172,10 @@ def main():
     hold, ready = counts()
     stimulus = wake_ups(hold, ready)
     program = compiled(folder, "sequencer")
-    run(folder, "logic_bench", deck(program, stimulus))
+    # ngspice folds the case of a .model line, path and all, so the program is named from the run folder
+    log = run(folder, "logic_bench", deck(program.name, stimulus))
+    if "Unable to open input file" in log:
+        raise RuntimeError("the co-simulator could not open the sequencer's program")
     data = read_columns(folder / "logic_bench.txt", 8)
     time = data[:, 0]
     signals = dict(zip(("EN", "HOLD", "READY", "VOUT"), data[:, 1::2].T))
