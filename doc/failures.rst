@@ -339,6 +339,12 @@ Hold of 20 REF cycles too short (wakeup, slow_cold, rs = 2 kohm)
    stays at 30. Each count was run once by signoff sim of wakeup at slow_cold and rs = 2 kohm on
    commit 45851c6 with the count changed in a copy.
 
+Logic bench unable to open the sequencer (CI run in a clean clone on commit 94c2b71)
+   The bench named the compiled sequencer by its full path in the d_cosim model line, and ngspice
+   folds the case of a .model line, path and all. The clone's folder had capitals, so Icarus found
+   no program, the sequencer sat still and 16 of 19 checks failed. The program is now named from
+   the run folder, and a log that says the program could not be opened fails the bench.
+
 Sequencer's schematic missing in the crossings run (powerdown_current)
    The sequencer's cell named only its gate-level netlist. signoff sim of powerdown and the
    concorr run took it, but signoff run of crossings looked for a schematic at
