@@ -36,27 +36,29 @@ xchop_b_vmid_p quad_a M load_vmid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16
 xrload_tap VDD load_tap_top VSS sky130_fd_pr__res_high_po w=2.85 l=25 ; 25 mv, for matching within the pair's headroom at slow_cold
 xload_tap load_tap_mid load_tap load_tap_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16 ; shortest pfet for the lowest vsg, 128 um keeps tau_l near 4 ns
 xrcopy_tap VDD copy_tap_top VSS sky130_fd_pr__res_high_po w=2.85 l=25
-xcopy_tap copy_tap load_tap copy_tap_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16 ; same as its load
+xcopy_tap copy_tap_mid load_tap copy_tap_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16 ; same as its load
 xrload_vmid VDD load_vmid_top VSS sky130_fd_pr__res_high_po w=2.85 l=25
 xload_vmid load_vmid_mid load_vmid load_vmid_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16
 xrcopy_vmid VDD copy_vmid_top VSS sky130_fd_pr__res_high_po w=2.85 l=25
-xcopy_vmid copy_vmid load_vmid copy_vmid_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16
+xcopy_vmid copy_vmid_mid load_vmid copy_vmid_top VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16
 xload_cascode_tap load_tap cascode_p load_tap_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9 ; gives the load the copy's vsd, or the short copies lose a third
 xload_cascode_vmid load_vmid cascode_p load_vmid_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9
+xcopy_cascode_tap copy_tap cascode_p copy_tap_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9 ; as the load's, so the copy's vsd no longer follows the feet
+xcopy_cascode_vmid copy_vmid cascode_p copy_vmid_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9
 
-* chopper 2, between the copies and their cascodes, where both sides sit at one voltage
+* chopper 2, between the copies' cascodes and the long cascodes, where both sides sit at one voltage
 xswap_a_tap copy_tap MB sink_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on in phase a, small for little charge
 xswap_a_vmid copy_vmid MB source_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswap_b_tap copy_tap M source_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswap_b_vmid copy_vmid M sink_foot VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcascode_sink mirror_in cascode_p sink_foot VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=72 mult=72 ; long and wide, their mismatch moves a foot and the copy's vsd with it, the largest offset at p left
-xcascode_source P cascode_p source_foot VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=72 mult=72
+xcascode_sink mirror_in cascode_p sink_foot VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=18 mult=18 ; lvt puts the feet 0.45 v under the copies' cascodes, whose gain takes their mismatch off the copies
+xcascode_source P cascode_p source_foot VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=18 mult=18
 
 * mirror to p, its two halves swap roles on the same edges
 * mirror_in must sit near p, 0.46 to 0.56 v over the corners, because the offset at p is about
 * 40 na/v times their difference.
-xmirror_cascode_in mirror_in cascode_n mirror_in_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9 ; long, both feet at one voltage
-xmirror_cascode_out P cascode_n mirror_out_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
+xmirror_cascode_in mirror_in cascode_n mirror_in_foot VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9 ; long and wide, their mismatch moves a foot and a half's vds with it
+xmirror_cascode_out P cascode_n mirror_out_foot VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9
 xmirror_swap_a_first mirror_first M mirror_in_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase a, the first half is the diode, small at 0.3 v
 xmirror_swap_a_second mirror_second M mirror_out_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror_swap_b_first mirror_first MB mirror_out_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,7 +71,7 @@ xrmirror_second mirror_second_bottom VSS VSS sky130_fd_pr__res_high_po w=1.41 l=
 * cascode biases, 1 uA each, a replica cascode over a resistor drop
 xbias_p BIAS_MULT_P BIAS_MULT_P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 ; ten units take the 10 uA line
 xbias_cascode_n_feed cascode_n BIAS_MULT_P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias_cascode_n cascode_n cascode_n vcn_bottom VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one ninth of a cascode
+xbias_cascode_n cascode_n cascode_n vcn_bottom VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one ninth of a cascode
 xrvcn1 vcn_bottom vcn_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9 ; 0.31 v, sets the mirror vds
 xrvcn2 vcn_1 vcn_2 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
 xrvcn3 vcn_2 vcn_3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.9
@@ -121,6 +123,8 @@ cwire_copy_tap_top copy_tap_top VSS 5f
 cwire_copy_vmid_top copy_vmid_top VSS 5f
 cwire_copy_tap copy_tap VSS 5f
 cwire_copy_vmid copy_vmid VSS 5f
+cwire_copy_tap_mid copy_tap_mid VSS 5f
+cwire_copy_vmid_mid copy_vmid_mid VSS 5f
 cwire_sink_foot sink_foot VSS 5f
 cwire_source_foot source_foot VSS 5f
 cwire_mirror_in mirror_in VSS 10f
