@@ -254,7 +254,7 @@ covers it.
      - Each swap of chopper 2 and of the mirror moves C_x (V_1 - V_2) between the nodes that it
        joins, on average 4 f C_x (V_1 - V_2), about 200 nA a volt at the input.
      - offset rows at risk across temperature
-     - Chopper 2 between the copies and their long cascodes, where both sides sit within a few mV;
+     - Chopper 2 between the copies' cascodes and the long cascodes, where both sides sit within a few mV;
        small switches.
      - offset at slow_cold and fast_hot with the codes held (the transfer bench); the pumped
        currents printed by ``make multiplier-headroom``; ``make multiplier-offset`` over 40 seeds
