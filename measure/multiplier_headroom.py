@@ -14,7 +14,8 @@ CHOPPER_ON = {1: (("quad_a", "load_tap"), ("quad_b", "load_vmid")),
 NODES = ("quad_a", "quad_b", "load_tap", "load_vmid", "m", "mb", "sink_foot", "source_foot",
          "mirror_in_foot", "mirror_out_foot")
 # each swap moves C (V1 - V2) between the two nodes a switched node meets, 4 f C (V1 - V2) on average;
-# C of the copy's drain and of a mirror half's drain with their switches, from an .ac at typical
+# C of the copy's drain and of a mirror half's drain with their switches, from an .ac at typical;
+# chopper 2's was measured before the copy cascodes and overstates their smaller drain
 SWAPPED = {"chopper 2": ("sink_foot", "source_foot", 79e-15),
            "mirror swap": ("mirror_in_foot", "mirror_out_foot", 35.5e-15)}
 FREQUENCY = 100e3
