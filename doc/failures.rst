@@ -149,16 +149,33 @@ Noise estimate of 15.96 nA on the chopped multiplier (noise, typical)
 
 Cascode mismatch after chopper 2 (make multiplier-offset)
    The cascodes between chopper 2 and P, 8/1 um in 18 units, were the largest offset at P left:
-   their mismatch moves a foot, and the copy's vsd with it. They are 8/2 um in 72 units.
+   their mismatch moves a foot, and the copy's vsd with it. They went to 8/2 um in 72 units.
+
+Offset at P of 2.41 nA sigma against its 2 nA budget (make multiplier-offset, typical, commit 02396fe)
+   Seeds with mismatch left in one group of devices only, in a copy of the netlist not kept, put
+   1.89 nA rms on the long cascodes, 1.20 nA inside the choppers and 0.64 nA on the mirror's
+   cascodes: the copies' 14 uS of output conductance turned the cascodes' Vsg mismatch at the feet
+   into current. A cascode under each copy, inside chopper 2 as the loads' are, fixes the copies'
+   vsd; the long cascodes became lvt, 8/2 um in 18 units, since cascode_p at 0.20 V at slow_cold
+   left no room for a lower gate, and the mirror's cascodes four times the area. The same 40 seeds
+   give 1.08 nA (commit 543b550), and the corners without mismatch 0.145, 0.602 and 0.474 nA.
 
 Centre code 11 at typical (function and transfer, typical)
    With Rdeg units of 28.7 um the function bench gave 40.648 mV/uA at code 12 and the trim chose
-   code 11. Units of 29.2 um give 40.083 mV/uA at code 12.
+   code 11; units of 29.2 um gave 40.083 mV/uA. The copy cascodes then kept the copies from losing
+   2.5 % of their current, for 41.317 mV/uA (commit 85e914b), and units of 30.2 um give
+   40.203 mV/uA (commit 543b550).
 
 tau_l moved 2 ns by the model deck's edges (model, typical)
    The model's multiplier deck first stepped TAP on M's edges, so each TAP edge sat astride the
    quad's switching and tau_l moved by about 2 ns with the step's timing. TAP now moves 10 ns after
    M with 20 ns edges, as the TIA's output does.
+
+Loads' lag of 5.37 ns at fast_hot against the plan's 5 ns (model, fast_hot, commit 543b550)
+   The copy cascodes add a node between each copy and chopper 2, and tau_l at fast_hot rose from
+   4.71 to 5.37 ns; eta loses 0.03 % more and the model row holds. A smaller copy cascode, with the
+   load cascodes and their replica scaled to match, is the next thing to try. It is not built, and
+   the figure stands in signoff/pending.
 
 Model agreement of 0.526% at fast_hot (model, fast_hot)
    The model fell below the transistors by an error growing about as the square of the current,
