@@ -24,12 +24,18 @@ build/model/concorr.osdi: model/concorr.va
 	openvaf $< -o $@
 
 # each script draws its block from the kit's generators and writes build/layout/BLOCK.gds
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/merged/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/row.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
 	test -s $@
+
+# Magic's extraction with parallel fingers merged, which the drawn blocks' configurations and the
+# channel simulate; signoff extract runs without the merged netlist, which it would otherwise check
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml
+	signoff extract signoff/$*.toml -D merged= >/dev/null
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # gate-level sequencer: Yosys maps the RTL on the kit's cells and logic/netlist.py writes it as SPICE
 # with the cells' power pins and the kit's cell netlists
