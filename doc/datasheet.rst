@@ -102,7 +102,9 @@ Wake-up and READY
    before 1 ms (figure 2). A leaf block on VDD, wake_reset, holds the sequencer's reset while EN is
    low and until VDDL is within a threshold of VDD, so that its counter never starts past the hold,
    and pulls READY low. Cycles are counted from the first REF rising edge after the reset is
-   released; REF must run through the wait, since the count stops with it. Thirty cycles is the
+   released while REF is high, one edge later if it is released while REF is low, since the
+   synchroniser's first stage takes REF's falling edge; REF must run through the wait, since the
+   count stops with it. Thirty cycles is the
    shortest hold tried after which the TIA swings no further than when settled, at slow_cold with
    rs = 2 kohm; twenty let the inrush take it past 0.4 V (Design failures, section Sequencer).
 

@@ -3,10 +3,12 @@
 // wake sequencer on VDDL, clocked by REF
 //
 // reset_b comes from wake_reset on VDD, asynchronous to REF: it clears every register at once and
-// is released through a two-stage synchroniser. Counting REF rising edges from the release of
-// reset_b, edge 1 being the first one after it, hold falls at edge HOLD_CYCLES and ready rises at
-// edge READY_CYCLES (30 and 75 by default). A release within a flip-flop's setup or hold window
-// of an edge may count that edge or not, so either may come one edge late.
+// is released through a two-stage synchroniser, its first stage on REF's falling edge and its
+// second on the rising edge, so the second never races the first's change and the first has half
+// a period to settle. Counting REF rising edges from the release of reset_b, edge 1 being the
+// first one after it, hold falls at edge HOLD_CYCLES and ready rises at edge READY_CYCLES (30 and
+// 75 by default) when reset_b is released while REF is high; a release while REF is low, or within
+// a flip-flop's window, moves both one edge later.
 module sequencer #(
     parameter int HOLD_CYCLES = 30,
     parameter int READY_CYCLES = 75
@@ -18,25 +20,29 @@ module sequencer #(
 );
 
     localparam int WIDTH = $clog2(READY_CYCLES + 1);
-    // the synchroniser has taken two edges when the counter leaves reset
-    localparam logic [WIDTH-1:0] START = WIDTH'(2);
+    // the synchroniser has taken a falling and a rising edge when the counter leaves reset
+    localparam logic [WIDTH-1:0] START = WIDTH'(1);
     localparam logic [WIDTH-1:0] LAST = WIDTH'(READY_CYCLES);
 
     if (HOLD_CYCLES <= 2 || READY_CYCLES <= HOLD_CYCLES) begin : counts
         $error("sequencer needs 2 < HOLD_CYCLES < READY_CYCLES");
     end
 
-    logic [1:0] synchronise;
+    logic first;
     logic running;
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] count_next;
 
-    always_ff @(posedge clock or negedge reset_b) begin
-        if (!reset_b) synchronise <= 2'b00;
-        else synchronise <= {synchronise[0], 1'b1};
+    // a same-edge pair had a hold race at slow_cold in the gate-level wakeup run
+    always_ff @(negedge clock or negedge reset_b) begin
+        if (!reset_b) first <= 1'b0;
+        else first <= 1'b1;
     end
 
-    assign running = synchronise[1];
+    always_ff @(posedge clock or negedge reset_b) begin
+        if (!reset_b) running <= 1'b0;
+        else running <= first;
+    end
 
     // edges counted since the release, saturating at READY_CYCLES
     assign count_next = (count == LAST) ? count : count + 1'b1;

@@ -188,7 +188,7 @@ runs the same trim before its 2.03 ms record of two wake-ups.
 | offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 0.8 uA |
 | clock_gen | on VDDL: REF receiver, the pin's one load, and one buffer driving every internal copy of REF; 2.0 ns of make-before-break overlap between PHI_S and PHI_M at fast_hot and 4.3 ns at slow_cold, M and MB within 61 ps of each other (a block deck written while designing and not kept), PARK, code complements | 0.2 uA |
 | wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down; every device that is off in power-down is 0.5 um long | 0.43 nA once released, 54 nA at fast_hot, the leakage of the short threshold pfet |
-| sequencer | on VDDL, clocked by REF: rtl/sequencer.sv, mapped by Yosys on the kit's sky130_fd_sc_hd cells; a two-stage synchroniser on RESET_B, HOLD for 30 REF cycles, READY at 75 | below 1 uA, from VDDL |
+| sequencer | on VDDL, clocked by REF: rtl/sequencer.sv, mapped by Yosys on the kit's sky130_fd_sc_hd cells; a synchroniser on RESET_B whose first stage takes REF's falling edge and second its rising edge, HOLD for 30 REF cycles, READY at 75 | below 1 uA, from VDDL |
 
 The VDD currents of the analog blocks come from the powerdown bench's ammeters in a copy with
 EN high and 20 uA, read at 100 us in the hold, at typical on commit 1df0d00 (a run made while
