@@ -358,9 +358,9 @@ Hold of 20 REF cycles too short (wakeup, slow_cold, rs = 2 kohm)
 
 READY high for one cycle after a short EN-low (wakeup, slow_cold, rs = 0.5 kohm, CI run in a clean clone on commit 04f4bc3)
    The synchroniser's two stages took the same REF edge. At the first edge after the release the
-   first stage rose 0.7 ns after the edge, inside the second stage's hold window at VDDL = 1.61 V
-   and -10 C; the second stage sat between its states and flipped 0.48 us later, in the middle of
-   the period, releasing the counter so that it loaded a wrong count and READY rose for one cycle.
+   first stage rose 0.7 ns after the edge, close behind it at VDDL = 1.61 V and -10 C; the second
+   stage's output stayed low and then flipped 0.48 us later, in the middle of the period, with no
+   edge, releasing the counter so that it loaded a wrong count and READY rose for one cycle.
    A rerun of the record with every sequencer node probed showed it. The first stage now takes
    REF's falling edge, so the second never races it and the first has half a period to settle; the
    stock flow's worst hold slack went from 0.093 to 0.188 ns. The macro bench's breakpoints now
