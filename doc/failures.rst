@@ -364,7 +364,8 @@ READY high for one cycle after a short EN-low (wakeup, slow_cold, rs = 0.5 kohm,
    A rerun of the record with every sequencer node probed showed it. The first stage now takes
    REF's falling edge, so the second never races it and the first has half a period to settle; the
    stock flow's worst hold slack went from 0.093 to 0.188 ns. The macro bench's breakpoints now
-   also run through the 4 ns after each rising edge.
+   also run through the 4 ns after each rising edge; a rerun of the same record with those
+   breakpoints and the old synchroniser counted correctly, so the time step had a share in it.
 
 Logic bench unable to open the sequencer (CI run in a clean clone on commit 94c2b71)
    The bench named the compiled sequencer by its full path in the d_cosim model line, and ngspice
