@@ -1,11 +1,14 @@
+import fcntl
+import hashlib
+import json
 import sys
 
 import numpy as np
 
-from measure.channel import Channel, Point
-from measure.data import read_columns
+from measure.channel import ROOT, Channel, Point
+from measure.data import read_columns, run_folder
 from measure.signal import first_crossing, period_mean, running_period_mean, settling_time
-from trim.codes import HIGH_CURRENT, TARGET_GAIN, TARGET_INTERCEPT
+from trim.codes import HIGH_CURRENT, TARGET_GAIN, TARGET_INTERCEPT, Trim
 from trim.transfer import corner, trim_channel
 
 TOLERANCE = 0.005
@@ -30,6 +33,14 @@ EXPECTED_FINAL = TARGET_INTERCEPT + TARGET_GAIN * HIGH_CURRENT
 # resolve the switching. The swing after the hold is read from these samples and can miss an
 # edge's peak by a few mV; the function bench's tia_swing resolves it.
 STEP = 500e-9
+
+# The trim is a production test with the specification's default cell, so the runs at both ends
+# of rs at one corner trim alike; the first to start runs it and the other reads its codes. Its
+# name is a hash of what the trim's decks read, the procedure's code among them.
+TRIM_CELL = (1000.0, 20e-9)
+TRIM_STORE = ROOT / "build/trim"
+TRIM_INPUTS = ["netlist/readout.spice", "benches/sensor.spice", "benches/pins.spice", "benches/settled.spice",
+               "trim/transfer.py", "trim/codes.py", "measure/channel.py", "measure/signal.py"]
 
 PROBES = ["v(xchip.HOLD)", "v(READY)", "v(xchip.xreadout.OUT)", "v(VMID)", "v(xchip.VDDL)",
           "v(xchip.RESET_B)"]
@@ -65,9 +76,45 @@ def wake(time, vout, hold, ready, swing, supply, rise, end):
     }
 
 
+def trim_name(channel):
+    """The header without its comments and the run's rs, which the decks set again, the netlist,
+    the cell and the trim's inputs."""
+    digest = hashlib.sha256()
+    header = [line for line in open(channel.header).read().splitlines()
+              if not line.startswith("*") and not line.startswith(".param rs=")]
+    digest.update("\n".join(header).encode())
+    digest.update(open(channel.netlist, "rb").read())
+    for name in TRIM_INPUTS:
+        digest.update((ROOT / name).read_bytes())
+    digest.update(f"{channel.rs:g} {channel.cdl:g}".encode())
+    return digest.hexdigest()[:24]
+
+
+def shared_trim(channel):
+    """The trim's codes and lines, run here or read from the run that ran it first."""
+    TRIM_STORE.mkdir(parents=True, exist_ok=True)
+    name = trim_name(channel)
+    stored = TRIM_STORE / f"{name}.json"
+    with open(TRIM_STORE / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            record = json.loads(stored.read_text())
+            print(f"trim codes read from the trim run by {record['folder']}")
+            lines = {tuple(int(code) for code in key.split()): tuple(value) for key, value in record["lines"].items()}
+            return Trim(record["gain_code"], record["offset_code"], lines)
+        trim, _ = trim_channel(channel)
+        lines = {f"{gain} {offset}": list(value) for (gain, offset), value in trim.lines.items()}
+        stored.write_text(json.dumps({"folder": str(channel.folder), "gain_code": trim.gain_code,
+                                      "offset_code": trim.offset_code, "lines": lines}))
+        return trim
+
+
 def main():
+    folder = run_folder()
+    (folder / "trim").mkdir(exist_ok=True)
+    rs, cdl = TRIM_CELL
+    trim = shared_trim(Channel(folder / "trim", rs=rs, cdl=cdl))
     channel = Channel(cdl=40e-9)
-    trim, _ = trim_channel(channel)
     supply, temperature = corner()
 
     # EN is low through the operating point, so VDDL is discharged and the floated cell relaxed
