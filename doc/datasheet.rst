@@ -267,8 +267,8 @@ Area
 
 The drawn blocks' areas come from their own sign-off configurations. The other blocks are
 estimated from their schematics: the footprint of each kit device with its contacts, times the
-median ratio of drawn area to footprint over the drawn blocks. The integrator's 120.7 pF C2 dominates;
-the multiplier's loads, chopped, are short.
+median ratio of drawn area to footprint over the drawn blocks. The integrator's 120.7 pF C2 and the
+control amplifier's 39 pF on VRE dominate; the multiplier's loads, chopped, are short.
 
 .. include:: tables/areas.rst
 

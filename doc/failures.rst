@@ -308,6 +308,16 @@ First capture restarted and still unsettled (transfer, typical)
    high, and its rerun from the extrapolated final value was still 5 mV away after 100 us. The
    start is now the mean less that share, scaled by T/tau of the corner.
 
+CI at 227 CPU-minutes against 150 (CI run in a clean clone on commit 04f4bc3)
+   After the chopped back end the CI run took 248 CPU-minutes with other work beside it (commit
+   94c2b71) and 227 alone. A 100 us capture took 23.7 s of CPU on the design before and 25.3 s on
+   the new one, so the circuits' growth was not the cause; the same capture with the five drawn
+   blocks from their schematics took a third of the time, and with we_buffer's schematic alone
+   half, since Magic gives each of the redrawn buffer's fingers a device of its own. The channel
+   now simulates the extractions with parallel fingers merged, and the wakeup bench's two runs at a
+   corner share one trim: 145.5 CPU-minutes on commit 591ec59. These captures were run while
+   designing and not kept.
+
 Model
 -----
 

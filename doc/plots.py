@@ -192,14 +192,15 @@ def netlist_of(folder):
     if not path.is_file():
         raise FileNotFoundError(f"no cell netlist {path}")
     kinds = {}
-    previous = ""
+    comments = []
     for line in path.read_text().splitlines():
         if line.lower().startswith(".subckt"):
             fields = line.split()
             if len(fields) < 2:
                 raise ValueError(f"{path}: a .subckt line without a name")
-            kinds[fields[1]] = previous.startswith(f"* {fields[1]}, extracted")
-        previous = line
+            # signoff's note of the extraction heads the comments above the subcircuit
+            kinds[fields[1]] = any(comment.startswith(f"* {fields[1]}, extracted") for comment in comments)
+        comments = comments + [line] if line.startswith("*") else []
     if not kinds:
         raise ValueError(f"{path} holds no subcircuit")
     if all(kinds.values()):

@@ -32,7 +32,7 @@ need numpy alone, so scipy is not installed.
 
 ## Results
 
-From signoff's spec tables of the CI run in a clean clone on commit 3f2b993, 2026-12-24, which ended
+From signoff's spec tables of the CI run in a clean clone on commit 591ec59, 2026-12-25, which ended
 SIGNOFF PASS for every configuration; the two stretch rows missed gate nothing and stand in
 signoff/pending. The five drawn blocks (bias, we_buffer, commutator, tia_amp, gain_ladder) are
 simulated from their extracted layouts, capacitance only, and the other blocks from their
@@ -43,43 +43,45 @@ value. The last three rows are the project's own, with limits tighter than the s
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 39.644 mV/uA | typical | partly extracted | met |
-| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.175 mV/uA | fast_hot | partly extracted | met |
-| TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37812 V | slow_cold | partly extracted | met |
-| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.53396 % | fast_hot | partly extracted | met |
-| Gain error after trim, mismatch runs | at most 1 % | 0.61315 % | typical sample 1 | partly extracted | met |
-| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.10395 % | slow_cold | partly extracted | met |
-| Input-referred offset after trim | at most 150 nA | 39.207 nA | fast_hot | partly extracted | met |
-| Input-referred offset after trim, mismatch runs | at most 150 nA | 66.674 nA | typical sample 6 | partly extracted | met |
-| Gain error before trim (reported) | none | 1.1368 % | typical | partly extracted | reported |
-| Input-referred offset before trim (reported) | none | 27.636 nA | typical | partly extracted | reported |
-| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.5626 to 0.23115 % | slow_cold, fast_hot | partly extracted | reported |
-| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA, with the hold | at most 1000 us | 647.5 us | slow_cold rs=500 | partly extracted | met |
-| Supply current in power-down, bench pins excluded | at most 100 nA | 0.89098 nA | fast_hot | partly extracted | met |
-| Active power, sensor current excluded | at most 2 mW | 0.59893 mW | typical | partly extracted | met |
-| Phase margin, potentiostat control loop | at least 55 deg | 86.21 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
-| Phase margin, regulated-cascode loop | at least 55 deg | 66.24 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
-| Phase margin, TIA loop | at least 55 deg | 64.95 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
-| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 68.15 deg | fast_hot | extracted | met |
-| Phase margin, integrator op-amp loop | at least 55 deg | 65.52 deg | fast_hot | schematic | met |
-| Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 26.78 nA | typical | partly extracted | missed (stretch) |
-| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.43333 % | slow_cold | model against partly extracted | met |
-| Seeds within 0.5% gain error after trim (model) | at least 95 % | 79 % | typical | model | missed (stretch) |
+| Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 40.203 mV/uA | typical | partly extracted | met |
+| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.522 mV/uA | fast_hot | partly extracted | met |
+| TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37723 V | slow_cold | partly extracted | met |
+| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.38319 % | fast_hot | partly extracted | met |
+| Gain error after trim, mismatch runs | at most 1 % | 0.61916 % | typical sample 3 | partly extracted | met |
+| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.14445 % | fast_hot | partly extracted | met |
+| Input-referred offset after trim | at most 150 nA | 42.811 nA | slow_cold | partly extracted | met |
+| Input-referred offset after trim, mismatch runs | at most 150 nA | 63.894 nA | typical sample 5 | partly extracted | met |
+| Gain error before trim (reported) | none | 0.2316 % | typical | partly extracted | reported |
+| Input-referred offset before trim (reported) | none | 37.243 nA | typical | partly extracted | reported |
+| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.36724 to 0 % | slow_cold, fast_hot | partly extracted | reported |
+| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA, with the hold | at most 1000 us | 655 us | slow_cold rs=500 | partly extracted | met |
+| Supply current in power-down, bench pins excluded | at most 100 nA | 1.2755 nA | fast_hot | partly extracted | met |
+| Active power, sensor current excluded | at most 2 mW | 0.66677 mW | typical | partly extracted | met |
+| Phase margin, potentiostat control loop | at least 55 deg | 61.82 deg | fast_hot cdl=40 nF rs=500 | partly extracted | met |
+| Phase margin, regulated-cascode loop | at least 55 deg | 79.87 deg | fast_hot cdl=10 nF rs=500 | partly extracted | met |
+| Phase margin, TIA loop | at least 55 deg | 64.91 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
+| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 68.14 deg | fast_hot | extracted | met |
+| Phase margin, integrator op-amp loop | at least 55 deg | 65.38 deg | fast_hot | schematic | met |
+| Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 7.877 nA | typical | partly extracted | missed (stretch) |
+| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.24001 % | fast_hot | model against partly extracted | met |
+| Seeds within 0.5% gain error after trim (model) | at least 95 % | 72.5 % | typical | model | missed (stretch) |
 | Self-checking logic bench around the model: failures | 0 | 0 | once | sequencer RTL in Icarus, channel model | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | once | sequencer RTL | met |
 | Routing violations of the logic (stock OpenROAD flow) | 0 | 0 | slow and fast Liberty | routed | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 7997.3 ns | slow and fast Liberty | routed | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.092593 ns | slow and fast Liberty | routed | met |
-| Supply current in power-down, within the 5 nA budget | at most 5 nA | 0.89098 nA | fast_hot | partly extracted | met |
-| VDDL's mean in power-down, REF running | at most 0.1 V | 0.059788 V | typical | partly extracted | met |
-| REF pin's mean current in power-down, over whole periods | at most 10 nA | 0.016548 nA | fast_hot | partly extracted | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 4998.9 ns | slow and fast Liberty | routed | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.18778 ns | slow and fast Liberty | routed | met |
+| Supply current in power-down, within the 5 nA budget | at most 5 nA | 1.2755 nA | fast_hot | partly extracted | met |
+| VDDL's mean in power-down, REF running | at most 0.1 V | 0.059785 V | typical | partly extracted | met |
+| REF pin's mean current in power-down, over whole periods | at most 10 nA | 0.016546 nA | fast_hot | partly extracted | met |
 
 The wakeup bench wakes the macro twice, from a discharged VDDL and again after EN has been low for
 10 us. VDDL is at most 59.7 mV as EN first rises, which the bench requires to be below 0.1 V, and
-still at least 1.589 V after the 10 us low. HOLD falls 291 us after EN rises and READY rises at
-741.1 us at most, at least 10% after the slowest settling; VOUT is at most 0.1392% from final at
-READY. The powerdown bench splits its current by block: wake_reset draws 0.015 nA of it at
-fast_hot, and the full split is in the datasheet.
+still at least 1.584 V after the 10 us low. HOLD falls 301 us after EN rises and READY rises at
+751.1 us at most, 15% after the slowest settling; VOUT is at most 0.1277% from final at READY, and
+the TIA swings at most 0.3798 V from mid-rail after the hold. The trim that the wakeup bench runs
+first uses the specification's default cell and is run once for both ends of rs at a corner. The
+powerdown bench splits its current by block: wake_reset draws 0.015 nA of it at fast_hot, and the
+full split is in the datasheet.
 
 The four planted faults are each caught: multiplier_short_degeneration fails function_typical,
 control_no_miller fails stability_control, logic_hold_short fails logic_bench, and
@@ -100,6 +102,67 @@ corner, from the same run:
 The commutator's layout fault is its p-well left off the deep n-well, which the VSS substrate ring
 turns into a VMID-to-VSS short that LVS catches. The crossings of the supply, temperature and sheet
 ranges are in the document Crossings.
+
+### The chopped back end
+
+The multiplier's loads and output mirror are chopped at REF: chopper 1 swaps the quad's outputs
+between the two load branches, chopper 2 swaps the cascoded load copies back ahead of their long
+cascodes, and the mirror's halves swap diode and output roles on the same edges, so the loads' and
+the mirror's offset and flicker leave at 100 kHz. The loads are then short (8/0.15 um, 16 units)
+with 25 mV of degeneration. The figures below come from the CI run on 591ec59 unless another run
+is named.
+
+| Figure | Before the chopped back end | Now |
+|---|---|---|
+| Input-referred noise, .noise estimate at typical | 26.78 nA (CI run on 3f2b993) | 7.877 nA, against the goal of at most 10 nA |
+| Multiplier area, device footprints x 2.13 | 110,785 um2 | 11,556 um2, against at most 20,000 um2 |
+| Macro area, drawn and estimated | 0.37 mm2 | 0.306 mm2 |
+| Gain at default codes over the corners and crossings | 34.2 to 44.8 mV/uA | 34.522 to 45.158 mV/uA at the corners, 33.852 to 43.01 mV/uA at the crossings (make crossings-run in the same clone) |
+| Trimmed gain codes, typical, slow_cold, fast_hot | | 12, 3 and 24 |
+| Multiplier offset at P over 40 mismatch seeds, typical (make multiplier-offset on 543b550, the same multiplier) | 25 nA sigma budget, unchopped | 1.08 nA sigma against its 2 nA budget (25 nA at the input); 0.145, 0.602 and 0.474 nA at the corners without mismatch |
+| Ripple that the chopped offset adds at VOUT (same run) | | 10.25 mV peak to peak a sigma, against the plan's under 2 mV; the signal's own ripple at 30 uA is 138.36 mV |
+| Loads' lag tau_l and the model's eta, typical, slow_cold, fast_hot | | 4.61, 4.18 and 5.37 ns; 0.94762, 0.93307 and 0.95816 |
+| Active power at typical | 0.59893 mW | 0.66677 mW, within the 0.8 mW that the issue allowed |
+| Active current by block | | we_buffer 48 uA, ctrl_amp 50 uA, multiplier 47 uA (Blocks) |
+
+The noise budget by contributor, from the noise bench's log, with each part placed where the
+choppers put it:
+
+| Contributor | White, nA rms | Flicker, nA rms | Where | Share of the power |
+|---|---|---|---|---|
+| Potentiostat control amplifier | 2.868 | 2.415 | baseband and odd harmonics | 22.6 % |
+| WE cascode | 0.031 | 0.006 | baseband and odd harmonics | 0.0 % |
+| WE buffer amplifier | 3.468 | 3.378 | baseband and odd harmonics | 37.8 % |
+| Cell resistors | 1.578 | 0.000 | baseband and odd harmonics | 4.0 % |
+| Commutator | 0.001 | 0.000 | baseband and odd harmonics | 0.0 % |
+| TIA amplifier | 0.380 | 0.753 | odd harmonics | 1.1 % |
+| Gain ladder | 0.223 | 0.000 | odd harmonics | 0.1 % |
+| Multiplier pair and degeneration | 0.628 | 0.434 | chopped to odd harmonics | 0.9 % |
+| Multiplier tails | 2.211 | 2.407 | chopped to odd harmonics | 17.2 % |
+| Multiplier loads and copies | 1.561 | 0.823 | chopped to odd harmonics | 5.0 % |
+| Multiplier mirror | 1.726 | 0.239 | chopped to odd harmonics and baseband | 4.9 % |
+| Multiplier chopper 2 and cascodes | 0.002 | 0.002 | baseband and chopped to odd harmonics | 0.0 % |
+| Integrator R3 | 0.142 | 0.000 | baseband | 0.0 % |
+| Integrator Ra | 0.143 | 0.000 | baseband | 0.0 % |
+| Integrator amplifier | 0.825 | 0.939 | baseband | 2.5 % |
+| Offset DAC | 0.335 | 1.441 | baseband | 3.5 % |
+| Clock generator | 0.000 | 0.000 | baseband | 0.0 % |
+| Bias | 0.216 | 0.199 | every path | 0.1 % |
+| Bench pins | 0.109 | 0.000 | every path | 0.0 % |
+
+The WE buffer and the control amplifier, through the cell, lead; the multiplier's tails come next.
+The gain's spread at default codes is a little wider than before, so the ladder's range and step
+stay as they are. The TIA swings at most 0.37723 V at slow_cold, within the 0.37812 V of the CI run on
+3f2b993, and at most 0.39363 V at the crossings, 1.59% inside its limit. `make multiplier-headroom` on 591ec59 gives the TAP-side pair 80.8 mV of vds - vdsat at
+TAP = 1.26 V at slow_cold; the quad and chopper 1 are lvt switches in triode, so their vds - vdsat
+is negative by design (down to -142.7 mV) and their drops, 3.6 mV across the on quad and 10.8 mV
+across chopper 1, are what they take from the pair's headroom: the design review's "none below
+50 mV" holds for the pair. The pumped terms 4 f C_x (V_1 - V_2) at TAP = VMID are 13.93 pA for
+chopper 2, whose capacitance was measured before the copy cascodes and so is overstated, and
+7.12 pA for the mirror swap, 21 pA at P or 0.26 nA at the input; the transfer bench holds the codes
+at slow_cold and fast_hot, where the offset is 42.811 and 34.283 nA. Two figures of the plan are
+missed and stand in signoff/pending: the ripple above, and tau_l at fast_hot against the plan's
+5 ns.
 
 ## Use
 
@@ -126,52 +189,33 @@ signoff/pending, which the test command prints.
 
 ## CI time
 
-The CI run on commit 3f2b993 took 23 minutes of wall time and 146.4 CPU-minutes (user and system
-time of everything that `.ci/run` started, which it prints last) on an 8-core machine of this kind,
-against the 150 CPU-minutes allowed; the run on b8d34a1, the same but for the wakeup record's 250 ns
-step and the model and trim_yield time-outs, took 24 minutes and 148.1 CPU-minutes, and the run on
-a26849c, which changes only documents and the datasheet target, took 23 minutes and 141.7 CPU-
-minutes with every figure, table and plot the same. Earlier landings of much the same benches took
-81 to 145 CPU-minutes: one function bench at typical took 77 s at one time of day and 131 s at
-another, alone and with seven copies beside it alike (runs made while designing and not kept), so
-the spread is the machine's speed, not the parallel runs. The margin to 150 is thin. A 2-core
-machine, which was not tried, would need about 75 minutes, within CI's 120. Each bench's time below
-is the sum over its runs in the run on 3f2b993, and its longest run the longest in either run,
-measured with every core busy; ngspice runs one thread, so a run's wall time is its CPU time, except
-trim_yield, which runs two ngspice sessions at once and may take up to twice its wall time. Both
-come from the run folders. Every time-out is at least three times the longest run. The sequencer's
-flow runs in `make flow` before sign-off, in about one CPU-minute.
+The CI run in a clean clone on commit 591ec59 took 26 minutes of wall time and 145.5 CPU-minutes
+(user and system time of everything that `.ci/run` started, which it prints last) on an 8-core
+machine of this kind, against the 150 CPU-minutes allowed; a 2-core machine, not tried, would need
+about 75 minutes of CI's 120. Each bench's minutes are the sum of its runs' wall times, taken from
+the run folders with every core busy; ngspice runs one thread, so a run's wall time is about its CPU
+time, except where a wakeup run waits for the other run's trim. Every time-out is at least three
+times the longest run.
 
 | Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
-| concorr | wakeup | 6 | 56.3 | 11.34 | 40 |
-| concorr | transfer | 11 | 44.3 | 5.72 | 25 |
-| concorr | model | 3 | 6.8 | 3.51 | 15 |
-| concorr | function | 3 | 5.2 | 1.92 | 10 |
-| concorr | powerdown | 3 | 3.9 | 1.52 | 10 |
-| concorr | trim_yield | 1 | 3.8 | 3.80 | 15 |
-| concorr | five loop benches | 42 | 3.3 | 0.30 | 5 |
-| concorr | noise | 1 | 0.3 | 0.27 | 5 |
-| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.02 | 0.02 | 1 |
-| crossings | function | 3 | 5.5 | 1.93 | 10 |
-| crossings | powerdown | 3 | 4.3 | 1.49 | 10 |
-| crossings | five loop benches | 42 | 3.6 | 0.31 | 5 |
-| five drawn blocks | their row benches | 15 | 1.3 | 0.26 | 5 |
+| concorr | wakeup | 6 | 61.2 | 10.99 | 60 |
+| concorr | transfer | 11 | 51.3 | 7.12 | 40 |
+| concorr | model | 3 | 9.0 | 3.67 | 30 |
+| concorr | trim_yield | 1 | 6.9 | 6.89 | 40 |
+| concorr | function | 3 | 6.9 | 2.55 | 15 |
+| concorr | powerdown | 3 | 3.5 | 1.20 | 10 |
+| concorr | five loop benches | 42 | 2.4 | 0.13 | 5 |
+| concorr | noise | 1 | 0.4 | 0.42 | 5 |
+| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.02 | 0.01 | 1 |
+| five drawn blocks | their row benches | 15 | 1.1 | 0.23 | 5 |
 
-The transfer bench trims at 1.8 V and 27 C and then holds the codes, at each corner for six
-currents and in each mismatch sample for the end points at 1.62 V, -10 C and 1.98 V, 70 C.
-Transients run on KLU with reltol 2e-3, which moved the period mean of a 300 us, 30 uA transient at
-typical by 0.11 mV and took its CPU time from 37 to 21 s, in a deck run both ways while designing
-and not kept. The wakeup record steps by 500 ns: at slow_cold with rs = 0.5 kohm and fast_hot with
-rs = 2 kohm it gave the same wake_us, ready_us and error at READY to four digits as the 250 ns step
-of the CI run on b8d34a1, in runs made while designing and not kept, with the TIA swing after the
-hold 2 mV lower because its samples can miss an edge's peak. Each capture starts VOUT at its
-predicted value and P where the latest captures at that current settled, is held for tau times the
-log of its start error over 0.5 mV (0.05% of span), and is judged from two period means 40 us
-apart; a capture still more than 0.5 mV from its final value is run once more from its
-extrapolated final value, and fails the bench if it is still outside. In the run on 3f2b993 three
-of the 140 captures of transfer and of the wakeup bench's trim were run again. The wakeup bench
-runs the same trim before its 2.03 ms record of two wake-ups.
+The drawn blocks are simulated from Magic's extraction with each device's parallel fingers merged
+into one device with m and mult equal to the finger count, so the mismatch draw is scaled to the
+whole device as the schematics' mult does; layout/merge_fingers.py writes it from `make layout`,
+and each configuration checks it against the schematic. Without it the same design took 227 CPU-
+minutes (CI run on 04f4bc3), most of it on we_buffer's fingers. The crossings configuration runs
+outside CI with `make crossings-run`, as the specification runs the crossings.
 
 ## Blocks
 
@@ -183,7 +227,7 @@ runs the same trim before its 2.03 ms record of two wake-ups.
 | commutator | three transmission gates (D to S, D to VMID, and the hold bypass) in isolated wells tied to VMID; drawn, p-well on deep n-well inside a VSS ring | none |
 | tia_amp | NMOS-input folded cascode with a common-centroid lvt pair, and a folded-cascode two-stage unity-gain buffer; drawn | 135 uA |
 | gain_ladder | 97 equal res_high_po units, taps 65 + k units above S, 9.37 pF across the string, a five-level tree of transmission gates; drawn in three rows with dummies, p-well on deep n-well inside a VSS ring | none |
-| multiplier | degenerated NMOS pair at VMID and TAP, an lvt NMOS quad on M and MB; chopper 1 swaps the quad's outputs between two short degenerated PMOS loads, chopper 2 swaps the load copies back ahead of their long cascodes, and the NMOS output mirror's halves swap diode and output roles on the same edges, so the loads' and the mirror's offset and flicker leave at 100 kHz | 47 uA |
+| multiplier | degenerated NMOS pair at VMID and TAP, an lvt NMOS quad on M and MB; chopper 1 swaps the quad's outputs between two short degenerated PMOS loads, chopper 2 swaps the cascoded load copies back ahead of their long lvt cascodes, and the NMOS output mirror's halves swap diode and output roles on the same edges, so the loads' and the mirror's offset and flicker leave at 100 kHz | 47 uA |
 | integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF with Rz = 830 ohm, the hold switch | 46 uA |
 | offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 0.8 uA |
 | clock_gen | on VDDL: REF receiver, the pin's one load, and one buffer driving every internal copy of REF; 2.0 ns of make-before-break overlap between PHI_S and PHI_M at fast_hot and 4.3 ns at slow_cold, M and MB within 61 ps of each other (a block deck written while designing and not kept), PARK, code complements | 0.2 uA |
@@ -224,6 +268,6 @@ shorted.
 | flow/ | the OpenROAD flow's configuration and constraints for the sequencer |
 | measure/ | the channel's ngspice runs and the measurements of the decks: period means, lines, settling, loop gain, noise, the power-down split by block |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults' patches in tests/faults/ |
-| layout/ | one Magic script a drawn block, row.tcl with the row and track procedures that bias and we_buffer share, and render.py, which draws a block's GDS as a PNG |
+| layout/ | one Magic script a drawn block, row.tcl with the row and track procedures that bias and we_buffer share, render.py, which draws a block's GDS as a PNG, and merge_fingers.py, which merges an extraction's parallel fingers |
 | doc/ | the datasheet with its tables, plots and their generator, the design review table, the design failures, the crossings, the linearity record and the layout pictures |
 | signoff/ | the sign-off configurations (concorr, crossings and one a drawn block), the benches that concorr and crossings share in signoff/channel/, the locked limits and the pending list |
