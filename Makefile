@@ -11,7 +11,7 @@ demo: python-packages layout
 	signoff sim $(CONFIG) function --corner typical
 
 python-packages:
-	python3 -m pip install --quiet --disable-pip-version-check numpy
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy
 
 unit:
 	python3 -m pytest -q tests

@@ -243,6 +243,7 @@ Trim yield
    from the ladder, multiplier, integrator and offset DAC decks of the model bench, run over 20
    mismatch seeds at typical. 200 draws are trimmed. The ladder's 1.3% step leaves up to 0.65%
    after trim, so the share within 0.5% stays near three in four whichever code the trim picks.
+   The bench prints the share's 95% Clopper-Pearson interval over the draws beside it.
 
 Sequencer
    The sequencer is synthesisable SystemVerilog, mapped by Yosys on the kit's sky130_fd_sc_hd

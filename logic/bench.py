@@ -8,7 +8,8 @@ import numpy as np
 from logic.icarus import compiled, counts
 from measure.data import read_columns, run_folder
 from model.evaluate import VMID, VWE, bits
-from model.spice import OSDI, run
+from measure.spice import run
+from model.spice import OSDI
 
 SUPPLY = 1.8
 PERIOD = 10e-6

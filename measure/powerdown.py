@@ -6,7 +6,7 @@ from pathlib import Path
 
 from measure.data import read_columns, run_folder
 from measure.signal import REFERENCE_PERIOD, period_mean
-from model.spice import run
+from measure.spice import run
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -5,7 +5,8 @@ import numpy as np
 
 from measure.data import printed, read_columns
 from measure.signal import REFERENCE_PERIOD
-from model.spice import ROOT, run
+from measure.spice import run
+from model.spice import ROOT
 
 CODES = range(32)
 CENTRE_OFFSET_CODE = 16

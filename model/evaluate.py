@@ -2,7 +2,8 @@
 from dataclasses import dataclass
 
 from measure.data import printed
-from model.spice import OSDI, run
+from measure.spice import run
+from model.spice import OSDI
 from trim.codes import HIGH_CURRENT, LOW_CURRENT, pick_codes
 
 # parameters of the model, in the order the bench prints them

@@ -3,6 +3,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy.stats import binomtest
 
 from measure.data import run_folder
 from model.bench import derive, parameters
@@ -61,6 +62,14 @@ def within_pct(gain_errors, limit=WITHIN):
     return float(np.mean(gain_errors <= limit) * 100)
 
 
+def interval_pct(gain_errors, limit=WITHIN, confidence=0.95):
+    """Clopper-Pearson interval of the share within the limit over the draws, in percent."""
+    gain_errors = np.abs(np.asarray(gain_errors, dtype=float))
+    within = int(np.sum(gain_errors <= limit))
+    result = binomtest(within, gain_errors.size).proportion_ci(confidence, method="exact")
+    return result.low * 100, result.high * 100
+
+
 def main():
     supply, temperature = corner()
     folder = run_folder()
@@ -80,7 +89,9 @@ def main():
     print(f"{DRAWS} draws: gain codes {min(codes)} to {max(codes)}, "
           f"{sum(trim.flags() != [] for trim in picked)} at the end of a range")
 
-    figures = {"within_pct": within_pct(gain_errors), "gain_err_worst_pct": max(map(abs, gain_errors)),
+    low, high = interval_pct(gain_errors)
+    figures = {"within_pct": within_pct(gain_errors), "within_low_pct": low, "within_high_pct": high,
+               "gain_err_worst_pct": max(map(abs, gain_errors)),
                "gain_err_sigma_pct": float(np.std(gain_errors))}
     figures.update({f"sigma_{name}": spread[name] for name in MISMATCHED})
     for name, value in figures.items():

@@ -19,3 +19,8 @@ def test_measure_never_imports_the_trim():
     assert len(sources) > 5
     for path in sources:
         assert "trim" not in imported_packages(path), path.name
+
+
+def test_measure_never_imports_the_model():
+    for path in sorted(MEASURE.glob("*.py")):
+        assert "model" not in imported_packages(path), path.name

@@ -24,11 +24,11 @@ a clean clone, each installing the Python packages it uses from PyPI:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs numpy, draws the five blocks into build/layout and runs the channel at the typical corner; 79 s in a clean clone of commit c512aaf with an empty HOME and no numpy installed |
-| `bash .ci/run` | installs numpy and pytest and runs the tests, `make test` |
+| `make demo` | installs numpy and scipy, draws the five blocks into build/layout and runs the channel at the typical corner; 79 s in a clean clone of commit c512aaf with an empty HOME and no numpy installed |
+| `bash .ci/run` | installs numpy, scipy and pytest and runs the tests, `make test` |
 
-The specification names numpy and scipy for the trim procedure. The trim and every measurement
-need numpy alone, so scipy is not installed.
+The specification names numpy and scipy for the trim procedure: the trim and every measurement
+use numpy, and the trim yield's confidence interval scipy.
 
 ## Results
 
