@@ -37,7 +37,7 @@ xload first mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.
 
 * output stage
 * 20 uA pull-up; the sink carries it and the cell current
-xpull_up CE BIAS_CTRL_P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xpull_up CE BIAS_CTRL_P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 * sinks the wake-up inrush of a relaxed 40 nF cell, 0.48 mA at 0.12 V with rs = 500 ohm
 xsink CE first VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
