@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reading the specification and the plan, with hand
 calculation and no simulation. A second review of the plan added cases 14 to 17. A review of the
 drawn core and the logic plan added cases 18 to 22, the review of the first landing added cases
-23 to 27, and a review of the signed-off channel, with ammeters on every block, added cases 28
-to 30. A reading of the plan for a chopped back end against worst cases added cases 31 to 34. Each row gives the failing case as found, its severity, the fix, and the test or run that
-covers it.
+23 to 27, and a review of the signed-off channel, with ammeters on every block, added cases 28 to
+30. A reading of the plan for a chopped back end against worst cases added cases 31 to 34, and the
+review of the plan to draw the whole macro and a reading of the remaining netlists cases 35 to 44,
+of which 37, 38 and 42 are repaired so far; the others come with the drawing of the back end. Each
+row gives the failing case as found, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +260,22 @@ covers it.
        small switches.
      - offset at slow_cold and fast_hot with the codes held (the transfer bench); the pumped
        currents printed by ``make multiplier-headroom``; ``make multiplier-offset`` over 40 seeds
+   * - 37
+     - Flat extraction gives one device a finger, which can double the transfer and wakeup runs;
+       past 200 CPU-minutes a 2-core machine misses CI's 120 minutes.
+     - CI does not land
+     - Parallel fingers of the drawn blocks merged in the extracted netlists that the channel
+       simulates, with the mismatch draw scaled to the whole device; the crossings outside CI with
+       ``make crossings-run``; the wakeup bench's runs at a corner share one trim.
+     - CI time in the README, with each bench's minutes
+   * - 38
+     - The scaled back end's noise table listed R3 and the degenerated pair only.
+     - noise goal missed
+     - The back end keeps its impedance, and the noise bench's budget lists every contributor
+       with its white and flicker parts and where the choppers put it.
+     - the noise bench's budget by contributor, in the datasheet and the README
+   * - 42
+     - ctrl_amp's pull-up has m = 2 without mult = 2, so both units take the sigma of one device.
+     - mismatch samples pessimistic at CE
+     - mult = 2 beside m = 2.
+     - the transfer bench's mismatch samples
