@@ -16,6 +16,11 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 # Transients only: KLU breaks .noise.
 TRANSIENT_OPTIONS = ".options klu reltol=2e-3"
 
+# A capture's step caps its time step. 250 ns against 100 ns moved a 30 uA capture's period mean by
+# at most 0.06 mV and took a fifth off its CPU time (a 100 us capture at typical, run while
+# designing and not kept); REF's edges set their own time points.
+CAPTURE_STEP = 250e-9
+
 # each capture is judged by how far its last period mean can still be from the final value
 SETTLING_TOLERANCE = 0.5e-3
 SETTLING_LAG = 40e-6
@@ -85,7 +90,7 @@ class Channel:
         slope, intercept = np.polyfit(currents, values, 1)
         return intercept + slope * current
 
-    def deck(self, points, supply, temperature, enable, extra=(), probes=(), macro=False, step=100e-9):
+    def deck(self, points, supply, temperature, enable, extra=(), probes=(), macro=False, step=CAPTURE_STEP):
         first = points[0]
         summing = "v(xchip.xreadout.P)" if macro else "v(xchip.P)"
         tops = ["readout", "concorr"] if macro else ["readout"]
@@ -123,7 +128,7 @@ class Channel:
         return "\n".join(lines)
 
     def run(self, points, supply, temperature, enable="ven en_source 0 {vdd}", extra=(), probes=(),
-            macro=False, step=100e-9):
+            macro=False, step=CAPTURE_STEP):
         """Runs the points in one ngspice session and returns the capture paths. Records hold time,
         VOUT and P, then the probes. The settled readout has HOLD low; macro runs the whole macro
         with its wake sequencer. step is the transient's step, which also caps the time step."""
