@@ -315,8 +315,11 @@ CI at 227 CPU-minutes against 150 (CI run in a clean clone on commit 04f4bc3)
    blocks from their schematics took a third of the time, and with we_buffer's schematic alone
    half, since Magic gives each of the redrawn buffer's fingers a device of its own. The channel
    now simulates the extractions with parallel fingers merged, and the wakeup bench's two runs at a
-   corner share one trim: 145.5 CPU-minutes on commit 591ec59. These captures were run while
-   designing and not kept.
+   corner share one trim: 145.5 CPU-minutes on commit 591ec59. The run on a94f3b1, with the same
+   benches, took 176.6 on a machine a fifth slower, so the captures now step at 250 ns rather than
+   100 ns, which moved a 100 us capture's period mean by at most 0.06 mV and took a fifth off its
+   CPU time: 127.6 CPU-minutes on commit d8a81c2. These captures were run while designing and not
+   kept.
 
 Model
 -----

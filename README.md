@@ -32,7 +32,7 @@ use numpy, and the trim yield's confidence interval scipy.
 
 ## Results
 
-From signoff's spec tables of the CI run in a clean clone on commit 591ec59, 2026-12-25, which ended
+From signoff's spec tables of the CI run in a clean clone on commit d8a81c2, 2026-12-25, which ended
 SIGNOFF PASS for every configuration; the two stretch rows missed gate nothing and stand in
 signoff/pending. The five drawn blocks (bias, we_buffer, commutator, tia_amp, gain_ladder) are
 simulated from their extracted layouts, capacitance only, and the other blocks from their
@@ -46,14 +46,14 @@ value. The last three rows are the project's own, with limits tighter than the s
 | Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 40.203 mV/uA | typical | partly extracted | met |
 | Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.522 mV/uA | fast_hot | partly extracted | met |
 | TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37723 V | slow_cold | partly extracted | met |
-| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.38319 % | fast_hot | partly extracted | met |
-| Gain error after trim, mismatch runs | at most 1 % | 0.61916 % | typical sample 3 | partly extracted | met |
-| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.14445 % | fast_hot | partly extracted | met |
-| Input-referred offset after trim | at most 150 nA | 42.811 nA | slow_cold | partly extracted | met |
-| Input-referred offset after trim, mismatch runs | at most 150 nA | 63.894 nA | typical sample 5 | partly extracted | met |
-| Gain error before trim (reported) | none | 0.2316 % | typical | partly extracted | reported |
-| Input-referred offset before trim (reported) | none | 37.243 nA | typical | partly extracted | reported |
-| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.36724 to 0 % | slow_cold, fast_hot | partly extracted | reported |
+| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.37825 % | fast_hot | partly extracted | met |
+| Gain error after trim, mismatch runs | at most 1 % | 0.6196 % | typical sample 3 | partly extracted | met |
+| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.14457 % | fast_hot | partly extracted | met |
+| Input-referred offset after trim | at most 150 nA | 42.372 nA | slow_cold | partly extracted | met |
+| Input-referred offset after trim, mismatch runs | at most 150 nA | 64.038 nA | typical sample 5 | partly extracted | met |
+| Gain error before trim (reported) | none | 0.22204 % | typical | partly extracted | reported |
+| Input-referred offset before trim (reported) | none | 37.704 nA | typical | partly extracted | reported |
+| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.35654 to 0 % | slow_cold, fast_hot | partly extracted | reported |
 | Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA, with the hold | at most 1000 us | 655 us | slow_cold rs=500 | partly extracted | met |
 | Supply current in power-down, bench pins excluded | at most 100 nA | 1.2755 nA | fast_hot | partly extracted | met |
 | Active power, sensor current excluded | at most 2 mW | 0.66677 mW | typical | partly extracted | met |
@@ -63,7 +63,7 @@ value. The last three rows are the project's own, with limits tighter than the s
 | Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 68.14 deg | fast_hot | extracted | met |
 | Phase margin, integrator op-amp loop | at least 55 deg | 65.38 deg | fast_hot | schematic | met |
 | Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 7.877 nA | typical | partly extracted | missed (stretch) |
-| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.24001 % | fast_hot | model against partly extracted | met |
+| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.24008 % | fast_hot | model against partly extracted | met |
 | Seeds within 0.5% gain error after trim (model) | at least 95 % | 72.5 % | typical | model | missed (stretch) |
 | Self-checking logic bench around the model: failures | 0 | 0 | once | sequencer RTL in Icarus, channel model | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | once | sequencer RTL | met |
@@ -109,7 +109,7 @@ The multiplier's loads and output mirror are chopped at REF: chopper 1 swaps the
 between the two load branches, chopper 2 swaps the cascoded load copies back ahead of their long
 cascodes, and the mirror's halves swap diode and output roles on the same edges, so the loads' and
 the mirror's offset and flicker leave at 100 kHz. The loads are then short (8/0.15 um, 16 units)
-with 25 mV of degeneration. The figures below come from the CI run on 591ec59 unless another run
+with 25 mV of degeneration. The figures below come from the CI run on d8a81c2 unless another run
 is named.
 
 | Figure | Before the chopped back end | Now |
@@ -117,7 +117,7 @@ is named.
 | Input-referred noise, .noise estimate at typical | 26.78 nA (CI run on 3f2b993) | 7.877 nA, against the goal of at most 10 nA |
 | Multiplier area, device footprints x 2.13 | 110,785 um2 | 11,556 um2, against at most 20,000 um2 |
 | Macro area, drawn and estimated | 0.37 mm2 | 0.306 mm2 |
-| Gain at default codes over the corners and crossings | 34.2 to 44.8 mV/uA | 34.522 to 45.158 mV/uA at the corners, 33.852 to 43.01 mV/uA at the crossings (make crossings-run in the same clone) |
+| Gain at default codes over the corners and crossings | 34.2 to 44.8 mV/uA | 34.522 to 45.158 mV/uA at the corners, 33.852 to 43.01 mV/uA at the crossings (make crossings-run in a clean clone on 591ec59, whose function and powerdown benches are those of d8a81c2) |
 | Trimmed gain codes, typical, slow_cold, fast_hot | | 12, 3 and 24 |
 | Multiplier offset at P over 40 mismatch seeds, typical (make multiplier-offset on 543b550, the same multiplier) | 25 nA sigma budget, unchopped | 1.08 nA sigma against its 2 nA budget (25 nA at the input); 0.145, 0.602 and 0.474 nA at the corners without mismatch |
 | Ripple that the chopped offset adds at VOUT (same run) | | 10.25 mV peak to peak a sigma, against the plan's under 2 mV; the signal's own ripple at 30 uA is 138.36 mV |
@@ -160,7 +160,7 @@ across chopper 1, are what they take from the pair's headroom: the design review
 50 mV" holds for the pair. The pumped terms 4 f C_x (V_1 - V_2) at TAP = VMID are 13.93 pA for
 chopper 2, whose capacitance was measured before the copy cascodes and so is overstated, and
 7.12 pA for the mirror swap, 21 pA at P or 0.26 nA at the input; the transfer bench holds the codes
-at slow_cold and fast_hot, where the offset is 42.811 and 34.283 nA. Two figures of the plan are
+at slow_cold and fast_hot, where the offset is 42.372 and 34.31 nA. Two figures of the plan are
 missed and stand in signoff/pending: the ripple above, and tau_l at fast_hot against the plan's
 5 ns.
 
@@ -189,26 +189,28 @@ signoff/pending, which the test command prints.
 
 ## CI time
 
-The CI run in a clean clone on commit 591ec59 took 26 minutes of wall time and 145.5 CPU-minutes
+The CI run in a clean clone on commit d8a81c2 took 23 minutes of wall time and 127.6 CPU-minutes
 (user and system time of everything that `.ci/run` started, which it prints last) on an 8-core
 machine of this kind, against the 150 CPU-minutes allowed; a 2-core machine, not tried, would need
-about 75 minutes of CI's 120. Each bench's minutes are the sum of its runs' wall times, taken from
-the run folders with every core busy; ngspice runs one thread, so a run's wall time is about its CPU
-time, except where a wakeup run waits for the other run's trim. Every time-out is at least three
-times the longest run.
+about 65 minutes of CI's 120. The machine's speed varies: the run on a94f3b1, the same benches at a
+100 ns capture step, took 176.6 CPU-minutes with every bench a fifth slower than in the run on
+591ec59 (145.5), so the captures now step at 250 ns. Each bench's minutes are the sum of its runs'
+wall times, taken from the run folders with every core busy; ngspice runs one thread, so a run's
+wall time is about its CPU time, except where a wakeup run waits for the other run's trim. Every
+time-out is at least three times the longest run.
 
 | Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
-| concorr | wakeup | 6 | 61.2 | 10.99 | 60 |
-| concorr | transfer | 11 | 51.3 | 7.12 | 40 |
-| concorr | model | 3 | 9.0 | 3.67 | 30 |
-| concorr | trim_yield | 1 | 6.9 | 6.89 | 40 |
-| concorr | function | 3 | 6.9 | 2.55 | 15 |
-| concorr | powerdown | 3 | 3.5 | 1.20 | 10 |
-| concorr | five loop benches | 42 | 2.4 | 0.13 | 5 |
-| concorr | noise | 1 | 0.4 | 0.42 | 5 |
-| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.02 | 0.01 | 1 |
-| five drawn blocks | their row benches | 15 | 1.1 | 0.23 | 5 |
+| concorr | wakeup | 6 | 56.8 | 10.36 | 60 |
+| concorr | transfer | 11 | 37.6 | 5.08 | 40 |
+| concorr | model | 3 | 8.4 | 3.60 | 30 |
+| concorr | trim_yield | 1 | 6.4 | 6.37 | 40 |
+| concorr | function | 3 | 6.1 | 2.25 | 15 |
+| concorr | powerdown | 3 | 3.5 | 1.21 | 10 |
+| concorr | five loop benches | 42 | 2.2 | 0.13 | 5 |
+| concorr | noise | 1 | 0.4 | 0.36 | 5 |
+| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.01 | 0.01 | 1 |
+| five drawn blocks | their row benches | 15 | 1.2 | 0.28 | 5 |
 
 The drawn blocks are simulated from Magic's extraction with each device's parallel fingers merged
 into one device with m and mult equal to the finger count, so the mismatch draw is scaled to the
