@@ -25,6 +25,11 @@ CAPTURE_STEP = 250e-9
 SETTLING_TOLERANCE = 0.5e-3
 SETTLING_LAG = 40e-6
 
+
+def integrator_tau():
+    """R3 C2 of the corner, 60 us, or 76 us with high sheet resistance and capacitance."""
+    return 76e-6 if os.environ.get("SIGNOFF_RES") == "high" else 60e-6
+
 # P starts at the op-amp reference, 5/9 VMID, until captures show where it settles. A start that
 # ignores the integrator's offset, or P's ripple, which grows with the current, moves VOUT by the
 # same amount at once, since C2 holds its charge.

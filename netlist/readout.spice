@@ -27,6 +27,23 @@ xdac VDD VSS VMID P OFFS0 OFFS1 OFFS2 OFFS3 OFFS4
 + OFFS0_B OFFS1_B OFFS2_B OFFS3_B OFFS4_B BIAS_DAC_N ENABLE ENABLE_B offset_dac
 
 * estimated wire loads, 0.2 fF/um of route
+* pin nets: VMID runs the signal path's length, the codes and clock inputs end at clock_gen
+cwire_vmid VMID VSS 160f
+cwire_vwe VWE VSS 40f
+cwire_ibias IBIAS VSS 20f
+cwire_ref REF VSS 20f
+cwire_en EN VSS 20f
+cwire_hold HOLD VSS 20f
+cwire_gain0 GAIN0 VSS 20f
+cwire_gain1 GAIN1 VSS 20f
+cwire_gain2 GAIN2 VSS 20f
+cwire_gain3 GAIN3 VSS 20f
+cwire_gain4 GAIN4 VSS 20f
+cwire_offs0 OFFS0 VSS 20f
+cwire_offs1 OFFS1 VSS 20f
+cwire_offs2 OFFS2 VSS 20f
+cwire_offs3 OFFS3 VSS 20f
+cwire_offs4 OFFS4 VSS 20f
 cwire_vddl VDDL VSS 50f
 cwire_enable ENABLE VSS 60f
 cwire_enable_b ENABLE_B VSS 60f

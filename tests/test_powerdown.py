@@ -90,7 +90,8 @@ def test_split_without_a_header_or_with_a_cell_twice_fails():
 
 def record(points=60001):
     """60 us: 1 nA steady in VDD (drawn, so the source's current is negative), REF's 10 pC gate
-    charge, in at each rising and out at each falling edge, VDDL at 3 mV, and the meters."""
+    charge, in at each rising and out at each falling edge, VDDL at 3 mV, 2 nA out of the VMID
+    source, 0.5 nA into the VWE source, VOUT at 10 mV, and the meters."""
     time = np.linspace(0, WINDOW_END, points)
     width = 5e-9
     ref = np.full_like(time, 0.2e-9)
@@ -99,8 +100,11 @@ def record(points=60001):
         ref += sign * 10e-12 / (width * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((time - edge) / width) ** 2)
     vdd = np.full_like(time, -1e-9)
     vddl = np.full_like(time, 3e-3)
+    vmid = np.full_like(time, -2e-9)
+    vwe = np.full_like(time, 0.5e-9)
+    vout = np.full_like(time, 10e-3)
     meters = [np.full_like(time, value) for value in (0.6e-9, -0.1e-9, 0.1e-9, 0.4e-9)]
-    return np.array([time, vdd, ref, vddl, *meters])
+    return np.array([time, vdd, ref, vddl, vmid, vwe, vout, *meters])
 
 
 def test_figures_of_a_known_record():
@@ -108,6 +112,9 @@ def test_figures_of_a_known_record():
     assert found["idd_na"] == pytest.approx(1.0, rel=1e-6)
     assert found["vddl_pd_v"] == pytest.approx(3e-3)
     assert found["ref_na"] == pytest.approx(0.2, abs=0.01)
+    assert found["vmid_na"] == pytest.approx(2.0)
+    assert found["vwe_na"] == pytest.approx(0.5)
+    assert found["vout_v"] == pytest.approx(10e-3)
     assert found["idd_bias_na"] == pytest.approx(0.5)
     assert found["idd_header_na"] == pytest.approx(0.1)
     assert found["idd_wake_reset_na"] == pytest.approx(0.4)

@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-from measure.channel import SETTLING_LAG, SETTLING_TOLERANCE, Channel, Point, is_mismatch_sample
+from measure.channel import (SETTLING_LAG, SETTLING_TOLERANCE, Channel, Point, integrator_tau,
+                             is_mismatch_sample)
 from measure.signal import REFERENCE_PERIOD, least_squares_deviation
 from trim.codes import (HIGH_CURRENT, LOW_CURRENT, OFFSET_STEP, TARGET_GAIN, TARGET_INTERCEPT, line,
                         ladder_ratio, offset_current, pick_codes)
@@ -32,11 +33,6 @@ SHORTEST_HOLD = SETTLING_LAG + 6 * REFERENCE_PERIOD
 
 def corner():
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-
-
-def integrator_tau():
-    """R3 C2 of the corner, 60 us, or 76 us with high sheet resistance and capacitance."""
-    return 76e-6 if os.environ.get("SIGNOFF_RES") == "high" else 60e-6
 
 
 def initial_output(mean):
