@@ -13,13 +13,16 @@ xdivider9 vre divider9 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xdivider10 divider9 divider10 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xdivider11 divider10 divider11 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xdivider12 divider11 divider12 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-xdivider13 divider12 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xdivider13 divider12 foot VSS sky130_fd_pr__res_high_po w=0.35 l=200
+* foot switch: VWE feeds no current in power-down; about 0.6 kohm on, 0.1 mV on VRE
+xfoot foot ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 0.58 Mohm at the tap into 39 pF, a corner near 7 kHz
 * its noise moves the cell through rs/2; above the corner it falls with the capacitance
-xfilter1 vre VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xfilter2 vre VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xfilter3 vre VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xfilter4 vre VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* in power-down VRE floats up to VWE; 20 of the 31 units go to the foot, a little above the
+* divider's 8/13, so as the foot switch closes VRE steps just past its level at once instead of
+* falling with the filter's 22 us, which left the relaxed cell charging at the hold's end
+xfilter_foot vre foot sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20 mf=20
+xfilter_ground vre VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=11 mf=11
 
 * bias line diode and tail, 20 uA
 xbias_diode BIAS_CTRL_P BIAS_CTRL_P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
