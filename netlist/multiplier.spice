@@ -104,56 +104,4 @@ xoff_cascode_p cascode_p ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=
 xoff_load_tap load_tap ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_load_vmid load_vmid ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cwire_source_vmid source_vmid VSS 5f
-cwire_source_tap source_tap VSS 5f
-cwire_rdeg_a rdeg_a VSS 5f
-cwire_rdeg_b rdeg_b VSS 5f
-cwire_drain_vmid drain_vmid VSS 5f
-cwire_drain_tap drain_tap VSS 5f
-cwire_quad_a quad_a VSS 5f
-cwire_quad_b quad_b VSS 5f
-cwire_load_tap load_tap VSS 10f
-cwire_load_vmid load_vmid VSS 10f
-cwire_load_tap_top load_tap_top VSS 5f
-cwire_load_vmid_top load_vmid_top VSS 5f
-cwire_load_tap_mid load_tap_mid VSS 5f
-cwire_load_vmid_mid load_vmid_mid VSS 5f
-cwire_copy_tap_top copy_tap_top VSS 5f
-cwire_copy_vmid_top copy_vmid_top VSS 5f
-cwire_copy_tap copy_tap VSS 5f
-cwire_copy_vmid copy_vmid VSS 5f
-cwire_copy_tap_mid copy_tap_mid VSS 5f
-cwire_copy_vmid_mid copy_vmid_mid VSS 5f
-cwire_sink_foot sink_foot VSS 5f
-cwire_source_foot source_foot VSS 5f
-cwire_mirror_in mirror_in VSS 10f
-cwire_mirror_in_foot mirror_in_foot VSS 5f
-cwire_mirror_out_foot mirror_out_foot VSS 5f
-cwire_mirror_first mirror_first VSS 5f
-cwire_mirror_second mirror_second VSS 5f
-cwire_mirror_first_bottom mirror_first_bottom VSS 5f
-cwire_mirror_second_bottom mirror_second_bottom VSS 5f
-cwire_cascode_n cascode_n VSS 5f
-cwire_cascode_p cascode_p VSS 5f
-cwire_vcn_bottom vcn_bottom VSS 5f
-cwire_vcp_top vcp_top VSS 5f
-cwire_vcn_1 vcn_1 VSS 2f
-cwire_vcn_2 vcn_2 VSS 2f
-cwire_vcn_3 vcn_3 VSS 2f
-cwire_vcn_4 vcn_4 VSS 2f
-cwire_vcn_5 vcn_5 VSS 2f
-cwire_vcn_6 vcn_6 VSS 2f
-cwire_vcn_7 vcn_7 VSS 2f
-cwire_vcn_8 vcn_8 VSS 2f
-cwire_vcn_9 vcn_9 VSS 2f
-cwire_vcp_1 vcp_1 VSS 2f
-cwire_vcp_2 vcp_2 VSS 2f
-cwire_vcp_3 vcp_3 VSS 2f
-cwire_vcp_4 vcp_4 VSS 2f
-cwire_vcp_5 vcp_5 VSS 2f
-cwire_vcp_6 vcp_6 VSS 2f
-cwire_vcp_7 vcp_7 VSS 2f
-cwire_vcp_8 vcp_8 VSS 2f
-cwire_vcp_9 vcp_9 VSS 2f
 .ends multiplier
