@@ -49,7 +49,8 @@ proc body_tap {instance kind x height net} {
 }
 
 # a row of devices of one size from a list of roles, a tap after every so many; returns the next x
-proc array_row {prefix type w l names x {every 0} {net ""}} {
+# a gap after each switch keeps its clock riser off the next device's source
+proc array_row {prefix type w l names x {every 0} {net ""} {gap 0}} {
     global kinds
     set kind [expr {[string match *pfet* $type] ? "n" : "p"}]
     if {$net eq ""} {set net [expr {$kind eq "n" ? "VDD" : "VSS"}]}
@@ -58,7 +59,7 @@ proc array_row {prefix type w l names x {every 0} {net ""}} {
         if {$every && $index && $index % $every == 0} {
             set x [body_tap ${prefix}_tap_$index $kind $x $w $net]
         }
-        set x [device ${prefix}_$index $type $w $l $x]
+        set x [expr {[device ${prefix}_$index $type $w $l $x] + $gap}]
         set kinds(${prefix}_$index) $name
         incr index
     }
@@ -84,7 +85,7 @@ set x [body_tap tap_mirror_1 p $x 8 VSS]
 set x [array_row mirror_cascode $n 8 2 {dummy_n in out out in in out out in in out out in in out out in in out dummy_n} $x 5]
 set x [body_tap tap_mirror_2 p $x 8 VSS]
 # the swap mirrored about its axis, M outside and MB inside
-set x [array_row mirror_swap $n 2 0.15 {a_first b_first b_second a_second} $x]
+set x [array_row mirror_swap $n 2 0.15 {a_first b_first b_second a_second} $x 0 VSS 1.5]
 set x [body_tap tap_mirror_3 p $x 8 VSS]
 set x [expr {$x + 0.5}]
 set x [array_row mirror_half $n_lvt 8 2 {dummy_n first second second first first second second first dummy_n} $x 5]
@@ -104,7 +105,7 @@ set x [body_tap tap_main_1 n [expr {$x + 0.5}] 8 VDD]
 set x [array_row long_cascode_right $p_lvt 8 2 [lrange $names 19 end] [expr {$x + 0.5}] 5]
 set x [body_tap tap_main_2 n [expr {$x + 0.5}] 8 VDD]
 # chopper 2 mirrored about its axis, tap side left
-set x [array_row swap $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x]
+set x [array_row swap $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
 set x [body_tap tap_main_3 n $x 8 VDD]
 set names {dummy_p}
 for {set index 0} {$index < 9} {incr index} {
@@ -126,7 +127,7 @@ for {set group 0} {$group < 4} {incr group} {
     set x [body_tap tap_load_$group n $x 8 VDD]
 }
 # chopper 1's pfets mirrored about the axis, tap side left
-set x [array_row chop_p $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x]
+set x [array_row chop_p $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
 set x [body_tap tap_main_6 n $x 8 VDD]
 set main_p_end $x
 rect nwell [expr {$main_p_start - 0.6}] -0.6 [expr {$main_p_end + 0.2}] 10.6
@@ -137,19 +138,19 @@ set well_bottom -1.6
 set well_top 22.6
 set x [expr {$well_left + 1.03 + 0.8}]
 set islands {}
-proc island {name body type w l names} {
+proc island {name body type w l names {gap 0}} {
     global x islands
     set start [expr {$x - 0.8}]
     set x [body_tap island_$name p $x $w $body]
-    set x [array_row $name $type $w $l $names $x 0 $body]
+    set x [array_row $name $type $w $l $names $x 0 $body $gap]
     lappend islands [list $name $body $start [expr {$x - 0.15}]]
     set x [expr {$x + 1.2 + 0.8}]
 }
 # chopper 1 and the quad mirrored about the axis, tap side left; the pair A B B A
-island chop_tap load_tap $n_lvt 4 0.15 {a_tap b_tap}
-island chop_vmid load_vmid $n_lvt 4 0.15 {b_vmid a_vmid}
-island quad_tap drain_tap $n_lvt 10 0.15 {first third}
-island quad_vmid drain_vmid $n_lvt 10 0.15 {fourth second}
+island chop_tap load_tap $n_lvt 4 0.15 {a_tap b_tap} 1.5
+island chop_vmid load_vmid $n_lvt 4 0.15 {b_vmid a_vmid} 1.5
+island quad_tap drain_tap $n_lvt 10 0.15 {first third} 1.5
+island quad_vmid drain_vmid $n_lvt 10 0.15 {fourth second} 1.5
 island pair_left source_vmid $n 20 1 {pair_vmid}
 island pair_middle source_tap $n 20 1 {pair_tap pair_tap}
 island pair_right source_vmid $n 20 1 {pair_vmid}
