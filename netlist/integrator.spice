@@ -87,48 +87,4 @@ xoff_bias BIAS_INT_P ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12
 xoff_first first ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_output VOUT ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; vout low in power-down
 
-* wire loads
-cwire_tail tail VSS 5f
-cwire_first first VSS 5f
-cwire_first_mirror first_mirror VSS 5f
-cwire_miller miller VSS 5f
-cwire_vp vp VSS 5f
-cwire_zero zero VSS 5f
-cwire_rvp_top_1 rvp_top_1 VSS 2f
-cwire_rvp_top_2 rvp_top_2 VSS 2f
-cwire_rvp_top_3 rvp_top_3 VSS 2f
-cwire_rvp_bottom_1 rvp_bottom_1 VSS 2f
-cwire_rvp_bottom_2 rvp_bottom_2 VSS 2f
-cwire_rvp_bottom_3 rvp_bottom_3 VSS 2f
-cwire_rvp_bottom_4 rvp_bottom_4 VSS 2f
-cwire_r3_1 r3_1 VSS 2f
-cwire_r3_2 r3_2 VSS 2f
-cwire_r3_3 r3_3 VSS 2f
-cwire_r3_4 r3_4 VSS 2f
-cwire_r3_5 r3_5 VSS 2f
-cwire_r3_6 r3_6 VSS 2f
-cwire_r3_7 r3_7 VSS 2f
-cwire_r3_8 r3_8 VSS 2f
-cwire_r3_9 r3_9 VSS 2f
-cwire_r3_10 r3_10 VSS 2f
-cwire_r3_11 r3_11 VSS 2f
-cwire_r3_12 r3_12 VSS 2f
-cwire_r3_13 r3_13 VSS 2f
-cwire_r3_14 r3_14 VSS 2f
-cwire_r3_15 r3_15 VSS 2f
-cwire_ra_1 ra_1 VSS 2f
-cwire_ra_2 ra_2 VSS 2f
-cwire_ra_3 ra_3 VSS 2f
-cwire_ra_4 ra_4 VSS 2f
-cwire_ra_5 ra_5 VSS 2f
-cwire_ra_6 ra_6 VSS 2f
-cwire_ra_7 ra_7 VSS 2f
-cwire_ra_8 ra_8 VSS 2f
-cwire_ra_9 ra_9 VSS 2f
-cwire_ra_10 ra_10 VSS 2f
-cwire_ra_11 ra_11 VSS 2f
-cwire_ra_12 ra_12 VSS 2f
-cwire_ra_13 ra_13 VSS 2f
-cwire_ra_14 ra_14 VSS 2f
-cwire_ra_15 ra_15 VSS 2f
 .ends integrator
