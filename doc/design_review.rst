@@ -3,12 +3,12 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the plan, with hand
 calculation and no simulation. A second review of the plan added cases 14 to 17. A review of the
-drawn core and the logic plan added cases 18 to 22, the review of the first landing added cases
-23 to 27, and a review of the signed-off channel, with ammeters on every block, added cases 28 to
-30. A reading of the plan for a chopped back end against worst cases added cases 31 to 34, and the
-review of the plan to draw the whole macro and a reading of the remaining netlists cases 35 to 44,
-of which 37, 38 and 42 are repaired so far; the others come with the drawing of the back end. Each
-row gives the failing case as found, its severity, the fix, and the test or run that covers it.
+drawn core and the logic plan added cases 18 to 22, the review of the first landing added cases 23
+to 27, and a review of the signed-off channel, with ammeters on every block, added cases 28 to 30.
+A reading of the plan for a chopped back end against worst cases added cases 31 to 34, and the
+review of the plan to draw the whole macro and a reading of the remaining netlists cases 35 to 44.
+Each row gives the failing case as found, its severity, the fix, and the test or run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +260,20 @@ row gives the failing case as found, its severity, the fix, and the test or run 
        small switches.
      - offset at slow_cold and fast_hot with the codes held (the transfer bench); the pumped
        currents printed by ``make multiplier-headroom``; ``make multiplier-offset`` over 40 seeds
+   * - 35
+     - Scaling the back end by k = 4 makes every nA at P 50 nA at the input, so chopper 2's
+       pumping, the sink's mismatch and the drift would break the offset rows.
+     - offset rows fail at a corner or sample
+     - The back end keeps its impedance; the drawn multiplier's row is 2 nA at P, 25 nA at the
+       input.
+     - multiplier offset_at_p on the extracted block at every corner; offset and offset_mismatch
+   * - 36
+     - The offset DAC's step and wake_reset's leakage are DC and ctrl_amp's loop has wide margin,
+       so three block rows cannot be lost by the drawing.
+     - rows that prove less than claimed
+     - The README says per row what the extraction moves: the DAC's step confirms drawn sizes and
+       junctions and its matching is earned by construction.
+     - the block rows with the schematic's figure beside the extracted one, in the README
    * - 37
      - Flat extraction gives one device a finger, which can double the transfer and wakeup runs;
        past 200 CPU-minutes a 2-core machine misses CI's 120 minutes.
@@ -274,8 +288,43 @@ row gives the failing case as found, its severity, the fix, and the test or run 
      - The back end keeps its impedance, and the noise bench's budget lists every contributor
        with its white and flicker parts and where the choppers put it.
      - the noise bench's budget by contributor, in the datasheet and the README
+   * - 39
+     - In power-down VMID fed 3.66 to 4.08 uA through the integrator's Vp divider and the hold
+       switch, which VDDL's collapse turned on, and VWE fed 250 to 277 nA to ctrl_amp's VRE
+       divider.
+     - system power in sleep
+     - A long nfet on ENABLE at the foot of each divider and in Ra; the hold switch's gates from
+       the VDD domain; VOUT clamped low; VRE's filter split so its step at wake keeps the cell's
+       charge on time.
+     - powerdown's powerdown_vmid and powerdown_vwe rows at every corner, and VOUT's level;
+       wakeup's TIA swing after the hold
+   * - 40
+     - The offset DAC's bits were series positions of m = 2^k devices with shared nodes, which an
+       array of whole units in common centroid cannot match in LVS.
+     - offset_dac cannot be drawn in common centroid
+     - Each 8 nA unit its own stack, repeated 2^k times, each with its own mismatch draw.
+     - offset_dac's LVS and step row
+   * - 41
+     - MIM capacitors larger than the kit generator's 30 um, and the model scales mismatch by mf,
+       not mult.
+     - drawn capacitor differs from the schematic
+     - Units of at most 30 um with mf = m in the integrator (C2 72 units, Cc 5, Cvp 6) and in
+       ctrl_amp's VRE filter; ctrl_amp's Miller capacitor comes with its drawing.
+     - integrator's DRC, LVS and loop_margin; the function bench
    * - 42
      - ctrl_amp's pull-up has m = 2 without mult = 2, so both units take the sigma of one device.
      - mismatch samples pessimistic at CE
      - mult = 2 beside m = 2.
      - the transfer bench's mismatch samples
+   * - 43
+     - readout's pin nets, VMID among them, carried no estimated wire load.
+     - schematic figures optimistic until drawn
+     - Estimated loads on every pin net of readout, 160 fF on VMID for the signal path's length;
+       wake_reset's internal nets come with its drawing.
+     - the channel benches
+   * - 44
+     - The DAC's MSB dump nfet had 0.72 V of gate drive against 0.9 V of body bias at slow_cold,
+       so a dumped stack fell into triode and carried 10.2 nA instead of 122.5.
+     - units do not always flow as designed
+     - Transmission gates for every switch to P and every dump.
+     - offset_dac's step row, which prints each dump's current at every corner

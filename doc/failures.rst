@@ -246,6 +246,38 @@ Bias start-up read 48 us (bias_start)
    Trapezoidal integration made each line's current step 0.27 uA back and forth, so no line
    stayed inside 1% of its final value. The bench integrates with gear.
 
+
+Multiplier's ENABLE_B shorted to VSS (multiplier, first extraction)
+   The resistors' metal1 risers came up from below the track band at the same x as gate risers
+   coming down from above and overlapped between their two tracks. The resistors' risers are on
+   metal3, with a via2 at the track.
+
+Multiplier's latch-up and tap rules (multiplier)
+   2 um taps tens of um apart and the 20 um pair in the deep n-well failed LU.2, LU.3 and LU.2.1,
+   and the deep n-well ring's VDD taps had 0.165 um of n-well beyond them (diff/tap.10). Taps are
+   as tall as the devices, every 5 to 8 fingers, and the ring's taps moved 0.13 um inward. LVS
+   also found the mirror cascodes 80 um wide against 72: the drawing's role list held ten fingers
+   a side instead of nine.
+
+Extracted multiplier offset 3 to 8 times the schematic's (multiplier_offset, first drawing)
+   Each clocked switch's gate riser ran 0.32 um beside the next device's source strip, so M and
+   MB coupled unequally into the switched nets (sink_foot saw 0.82 fF from M and 0.10 fF from MB)
+   and P's mean was 1.23, 1.53 and 0.71 nA at typical, slow_cold and fast_hot. A 1.5 um gap after
+   each clocked switch gives 0.54, 0.94 and 0.08 nA.
+
+Integrator's latch-up and MIM spacing (integrator, first drawing)
+   The pair's 20 um fingers had p-diffusion 18 um from 2 um well taps (LU.3, 28 hits), and at a
+   31.6 um column pitch each MIM sat 1.14 um from the next unit's metal3 plate against 1.34 um
+   (capm.11). Full-height n-taps stand every fourth finger, and the MIM columns are on a 32 um
+   pitch.
+
+Offset DAC's taps and latch-up (offset_dac, first drawing)
+   The tap ring's local interconnect was drawn exactly over its contact strip, leaving the corner
+   contacts without overhang (li.5); the first array was one 49 um tall diffusion (LU.3); the line
+   nfets had a tap only every eight devices (LU.2). Each side's contacts stop 0.2 um short of its
+   ends, each unit's stack is split with a tap row between, and the line is a column array in a
+   tap ring, which also took the block from 19,217 to 8,210 um2.
+
 Channel
 -------
 
@@ -395,3 +427,24 @@ Powerdown's time-out too close to its run (CI time)
    With the gate-level sequencer in the macro, powerdown's longest run in the CI run on commit
    b5ea3d6 was 1.56 minutes at a crossing corner, so the 5-minute time-out stood only 7% above
    three times the run. The time-out is now 10 minutes.
+
+VMID feeding 4,070 nA in power-down (powerdown, fast_hot, commit 185b3fa)
+   The integrator's Vp divider hung from VMID to VSS, and the hold pfet's gate came from VDDL,
+   whose collapse turned it on, so VMID also drove VOUT's load through Ra. A long nfet on ENABLE
+   stands at the divider's foot and another in Ra at P, the hold switch's gates come from a NAND
+   and a NOR on the VDD domain with ENABLE, and VOUT is clamped low: 0.034 nA. ctrl_amp's VRE
+   divider took 267 nA from VWE the same way and has a foot switch too: 0.0073 nA.
+
+TIA swing after the hold of 0.3858 V with the VRE foot switch (wakeup, slow_cold, rs = 2 kohm)
+   With the divider's foot open in power-down, VRE floats up to VWE and fell back to its level
+   with the filter's 22 us at wake, so the relaxed cell charged later and still drew current at
+   the hold's end. The filter is split so the foot switch's step carries VRE to its level: with 19
+   of 31 units on the foot the swing was 0.3801 V, with 20 it is 0.3798 V, as before the switch.
+
+Function captures not settled at slow_cold (function, slow_cold, commit 185b3fa)
+   Judged as the transfer is, from two period means 40 us apart, the 20 and 30 uA captures were 1.6
+   and 2.4 mV from their final values: each run started at the typical gain's level, up to 0.15 V
+   from the corner's. The bench now runs 20 uA first, starts the others from the gain it found, at
+   the ripple's low point, and reruns a capture more than 0.4 mV from its extrapolated final value
+   for 201 us from there. A first rerun of 121 us was left 0.72 mV out, since the rerun's other
+   states start from the operating point and kick VOUT by up to 4 mV.
