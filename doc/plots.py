@@ -516,30 +516,53 @@ def noise_budget(build, run):
 
 def device_footprint(path):
     """Area in um2 of a block's kit devices with their contacts, from its schematic: MOS
-    (w + 0.5)(l + 1.0), res_high_po (w + 1.4)(l + 4.0) with its heads, MIM (w + 1)(l + 1)."""
-    text = Path(path).read_text().replace("\n+", " ")
-    total = 0.0
-    for line in text.splitlines():
-        if not line.lower().startswith("x"):
-            continue
-        device = re.search(r"sky130_fd_pr__(\w+)", line)
-        if not device:
-            continue
-        settings = dict(re.findall(r"(\w+)=([-+.\deE]+)", line.split(";")[0]))
-        try:
-            width, length = float(settings["w"]), float(settings["l"])
-            copies = float(settings.get("mult", settings.get("m", 1)))
-        except (KeyError, ValueError):
-            raise ValueError(f"{path}: a device without w and l: {line.strip()}") from None
-        kind = device.group(1)
-        if kind.startswith("cap_mim"):
-            total += (width + 1) * (length + 1) * copies
-        elif kind.startswith("res_"):
-            total += (width + 1.4) * (length + 4.0) * copies
-        elif "fet" in kind:
-            total += (width + 0.5) * (length + 1.0) * copies
-        else:
-            raise ValueError(f"{path}: unknown device {kind}")
+    (w + 0.5)(l + 1.0), res_high_po (w + 1.4)(l + 4.0) with its heads, MIM (w + 1)(l + 1). The
+    block is the subcircuit named as the file; an instance of another subcircuit of the file
+    counts that subcircuit's devices."""
+    path = Path(path)
+    bodies = {}
+    current = None
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            current = bodies.setdefault(words[1].lower(), [])
+        elif words and words[0].lower() == ".ends":
+            current = None
+        elif current is not None and line.lower().startswith("x"):
+            current.append(line)
+    if path.stem.lower() not in bodies:
+        raise ValueError(f"{path} holds no subcircuit {path.stem}")
+
+    def footprint(name, within):
+        if name in within:
+            raise ValueError(f"{path}: subcircuit {name} instantiates itself")
+        total = 0.0
+        for line in bodies[name]:
+            fields = [field for field in line.split(";")[0].split() if "=" not in field]
+            if fields[-1].lower() in bodies:
+                total += footprint(fields[-1].lower(), within | {name})
+                continue
+            device = re.search(r"sky130_fd_pr__(\w+)", line)
+            if not device:
+                continue
+            settings = dict(re.findall(r"(\w+)=([-+.\deE]+)", line.split(";")[0]))
+            try:
+                width, length = float(settings["w"]), float(settings["l"])
+                copies = float(settings.get("mult", settings.get("m", 1)))
+            except (KeyError, ValueError):
+                raise ValueError(f"{path}: a device without w and l: {line.strip()}") from None
+            kind = device.group(1)
+            if kind.startswith("cap_mim"):
+                total += (width + 1) * (length + 1) * copies
+            elif kind.startswith("res_"):
+                total += (width + 1.4) * (length + 4.0) * copies
+            elif "fet" in kind:
+                total += (width + 0.5) * (length + 1.0) * copies
+            else:
+                raise ValueError(f"{path}: unknown device {kind}")
+        return total
+
+    total = footprint(path.stem.lower(), frozenset())
     if total == 0:
         raise ValueError(f"{path} holds no kit device")
     return total

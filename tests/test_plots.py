@@ -184,6 +184,17 @@ def test_device_footprint_of_a_known_block(tmp_path):
         plots.device_footprint(netlist)
 
 
+def test_device_footprint_counts_each_instance_of_a_unit(tmp_path):
+    netlist = write(tmp_path / "block.spice", ".subckt block A B\n"
+                    "xunit1 A B unit\nxunit2 A B unit\n"
+                    "xc A B sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n.ends\n"
+                    ".subckt unit C D\nxm C D D D sky130_fd_pr__nfet_01v8 w=2 l=1\n.ends unit\n")
+    assert plots.device_footprint(netlist) == pytest.approx(2 * 2.5 * 2 + 100)
+    write(netlist, ".subckt other A B\nxc A B sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n.ends\n")
+    with pytest.raises(ValueError):
+        plots.device_footprint(netlist)
+
+
 def small_build(tmp_path, limits, values, own=()):
     spec = tmp_path / "concorr" / "spec"
     write(spec / "values.csv", HEADER + values)
