@@ -1,7 +1,7 @@
 CONFIG := signoff/concorr.toml
 # the crossings run outside CI, as the specification runs them (make crossings-run)
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
-DRAWN := bias we_buffer commutator tia_amp gain_ladder
+DRAWN := bias we_buffer commutator tia_amp gain_ladder offset_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo python-packages test unit layout pictures signoff multiplier-offset multiplier-headroom crossings-run datasheet crossings logic flow model linearity
