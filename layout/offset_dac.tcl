@@ -19,16 +19,10 @@ set tracks_end $y
 
 load $cell
 
-# nmos row: the line with its feed in the middle, the zero mirror, the switches' nfets, clamps
+# nmos row: the zero mirror, the switches' nfets, clamps
 set n sky130_fd_pr__nfet_01v8
 set x 1.0
 set x [tap tap_n_left p $x]
-for {set index 0} {$index < 25} {incr index} {
-    if {$index == 12} {set x [device feed $n 1 4 $x]}
-    set x [device line_$index $n 1 4 $x]
-    if {$index % 4 == 3} {set x [tap tap_n_line_$index p $x]}
-}
-set x [tap tap_n_line p $x]
 set x [device zero_mirror $n 1 4 $x]
 set x [device zero_sink $n 1 4 $x]
 set x [tap tap_n_zero p $x]
@@ -56,13 +50,8 @@ set x [device off_reference $p 0.42 0.5 $x]
 set x [tap tap_p_right n $x]
 rect nwell $pmos_start -0.6 [expr {$x + 0.2}] 3.4
 
-foreach name {tap_n_left tap_n_line tap_n_zero tap_n_right} {terminal $name s VSS}
-for {set index 3} {$index < 25} {incr index 4} {terminal tap_n_line_$index s VSS}
+foreach name {tap_n_left tap_n_zero tap_n_right} {terminal $name s VSS}
 foreach name {tap_p_left tap_p_reference tap_p_right} {terminal $name s VDD}
-for {set index 0} {$index < 25} {incr index} {
-    wire line_$index VSS BIAS_DAC_N BIAS_DAC_N
-}
-wire feed VSS BIAS_DAC_N reference
 wire zero_mirror VSS zero_mirror zero_mirror
 wire zero_sink VSS zero_mirror P
 wire off_line VSS ENABLE_B BIAS_DAC_N
@@ -229,6 +218,89 @@ via2 $x_gate $y_gate
 rect m3 [expr {$x_gate - 0.2}] $y_gate [expr {$x_gate + 0.2}] [track_y reference]
 via2 $x_gate [track_y reference]
 use reference $x_gate
+
+# line array below the units: 25 nmos columns with the feed in the middle and a dummy at each end
+# under one poly stripe, in a substrate tap ring; sources up, drains down to their buses
+set xn0 [expr {$x0 + 2.0}]
+set line_order [concat dummy [lrepeat 12 line] feed [lrepeat 13 line] dummy]
+set xn_last [expr {$xn0 + ([llength $line_order] - 1) * $pitch}]
+set yn_top [expr {$y0 - 3.7}]
+set yn0 [expr {$yn_top - 2 * $end - $gate}]
+set yn_gate [expr {$yn0 + $end}]
+set ring_left [expr {$xn0 - 2.3}]
+set ring_right [expr {$xn_last + 2.3}]
+set ring_bottom [expr {$yn0 - 0.8}]
+set ring_top [expr {$yn_top + 0.8}]
+set yn_drain [expr {$ring_bottom - 1.0}]
+set yn_reference [expr {$yn_drain - $bus_pitch}]
+rect poly [expr {$xn0 - 1.5}] $yn_gate [expr {$xn_last + 1.5}] [expr {$yn_gate + $gate}]
+set yc [expr {$yn_gate + $gate / 2.0}]
+foreach xs [list [expr {$xn0 - 1.15}] [expr {$xn_last + 1.15}]] {
+    rect pc [expr {$xs - 0.085}] [expr {$yc - 0.085}] [expr {$xs + 0.085}] [expr {$yc + 0.085}]
+    rect li [expr {$xs - 0.1}] [expr {$yc - 0.165}] [expr {$xs + 0.1}] [expr {$yc + 0.165}]
+}
+proc ncontact {x y} {
+    rect ndc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+set index 0
+foreach role $line_order {
+    set x [expr {$xn0 + $index * $pitch}]
+    rect ndiff [expr {$x - 0.5}] $yn0 [expr {$x + 0.5}] $yn_top
+    ncontact $x [expr {$yn0 + 0.3}]
+    ncontact $x [expr {$yn_top - 0.3}]
+    incr index
+    if {$role eq "dummy"} {
+        # drain, gate and source on BIAS_DAC_N, so LVS drops it
+        rect li [expr {$x - 0.1}] [expr {$yn0 + 0.135}] [expr {$x + 0.1}] [expr {$yn_top - 0.135}]
+        set xs [expr {$index == 1 ? $xn0 - 1.15 : $xn_last + 1.15}]
+        rect li [expr {min($x, $xs) - 0.1}] [expr {$yc - 0.1}] [expr {max($x, $xs) + 0.1}] [expr {$yc + 0.1}]
+        continue
+    }
+    mcon_pad $x [expr {$yn0 + 0.3}]
+    mcon_pad $x [expr {$yn_top - 0.3}]
+    set y_drain [expr {$role eq "feed" ? $yn_reference : $yn_drain}]
+    rect m1 [expr {$x - 0.115}] $y_drain [expr {$x + 0.115}] [expr {$yn0 + 0.3}]
+    via1 $x $y_drain
+    if {$role eq "feed"} {set x_feed $x}
+}
+
+# substrate tap ring, met1 along the top joined to the sources' strip
+proc ptap_line {x1 y1 x2 y2} {
+    set along_x [expr {$x2 - $x1 > $y2 - $y1}]
+    set dx [expr {$along_x ? 0.2 : 0}]
+    set dy [expr {$along_x ? 0 : 0.2}]
+    rect psd [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y2 + 0.205}]
+    rect psc [expr {$x1 - 0.085 + $dx}] [expr {$y1 - 0.085 + $dy}] [expr {$x2 + 0.085 - $dx}] [expr {$y2 + 0.085 - $dy}]
+    rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+}
+ptap_line $ring_left $ring_bottom $ring_right $ring_bottom
+ptap_line $ring_left $ring_top $ring_right $ring_top
+ptap_line $ring_left $ring_bottom $ring_left $ring_top
+ptap_line $ring_right $ring_bottom $ring_right $ring_top
+rect mcon [expr {$ring_left + 0.2}] [expr {$ring_top - 0.085}] [expr {$ring_right - 0.2}] [expr {$ring_top + 0.085}]
+set x_vss [expr {$x_vdd + 3.0}]
+rect m1 [expr {$ring_left - 0.2}] [expr {$yn_top - 0.445}] [expr {$x_vss + 0.3}] [expr {$ring_top + 0.2}]
+
+# gate to the drains' bus from the left end
+set xs [expr {$xn0 - 1.15}]
+mcon_pad $xs $yc
+rect m1 [expr {$xs - 0.115}] $yn_drain [expr {$xs + 0.115}] $yc
+via1 $xs $yn_drain
+
+# up on metal3 beside the units to the tracks: drains, feed, sources
+foreach {net x y left} [list BIAS_DAC_N [expr {$x_vdd + 1.0}] $yn_drain $xs \
+        reference [expr {$x_vdd + 2.0}] $yn_reference $x_feed VSS $x_vss $ring_top {}] {
+    if {$net eq "VSS"} {
+        via1 $x $y
+    } else {
+        rect m2 [expr {$left - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    }
+    via2 $x $y
+    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [track_y $net]
+    via2 $x [track_y $net]
+    use $net $x
+}
 
 draw_tracks
 foreach net {VDD VSS VMID P BIAS_DAC_N ENABLE ENABLE_B OFFS0 OFFS1 OFFS2 OFFS3 OFFS4 OFFS0_B OFFS1_B OFFS2_B OFFS3_B OFFS4_B} {
