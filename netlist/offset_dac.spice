@@ -7,18 +7,18 @@ xline BIAS_DAC_N BIAS_DAC_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0
 xfeed reference BIAS_DAC_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 400 nA
 xreference reference reference VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5 ; five units of 80 nA
 
-* 8 nA units, each its own stack so that each draws its own mismatch and LVS sees whole units
-* bit 0: 1 units
+* 8 nA units, 2^k for bit k, each its own stack so that each draws its own mismatch and LVS sees
+* whole units
 xbit0_0 VDD reference bit0 offset_dac_unit
-* bit 1: 2 units
+
 xbit1_0 VDD reference bit1 offset_dac_unit
 xbit1_1 VDD reference bit1 offset_dac_unit
-* bit 2: 4 units
+
 xbit2_0 VDD reference bit2 offset_dac_unit
 xbit2_1 VDD reference bit2 offset_dac_unit
 xbit2_2 VDD reference bit2 offset_dac_unit
 xbit2_3 VDD reference bit2 offset_dac_unit
-* bit 3: 8 units
+
 xbit3_0 VDD reference bit3 offset_dac_unit
 xbit3_1 VDD reference bit3 offset_dac_unit
 xbit3_2 VDD reference bit3 offset_dac_unit
@@ -27,7 +27,7 @@ xbit3_4 VDD reference bit3 offset_dac_unit
 xbit3_5 VDD reference bit3 offset_dac_unit
 xbit3_6 VDD reference bit3 offset_dac_unit
 xbit3_7 VDD reference bit3 offset_dac_unit
-* bit 4: 16 units
+
 xbit4_0 VDD reference bit4 offset_dac_unit
 xbit4_1 VDD reference bit4 offset_dac_unit
 xbit4_2 VDD reference bit4 offset_dac_unit
@@ -45,31 +45,28 @@ xbit4_13 VDD reference bit4 offset_dac_unit
 xbit4_14 VDD reference bit4 offset_dac_unit
 xbit4_15 VDD reference bit4 offset_dac_unit
 
-* bit 0 steered by transmission gates
-xbit0_to_p_n P OFFS0 bit0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbit0_to_p_p P OFFS0_B bit0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* each bit to p or dumped to vmid through transmission gates: an nfet alone, gate at VDD, left
+* the dumped stacks in triode at slow_cold
+xbit0_to_p_n P OFFS0 bit0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passes at low p
+xbit0_to_p_p P OFFS0_B bit0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide for its body effect
 xbit0_dump_n VMID OFFS0_B bit0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit0_dump_p VMID OFFS0 bit0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 1 steered by transmission gates
 xbit1_to_p_n P OFFS1 bit1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit1_to_p_p P OFFS1_B bit1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbit1_dump_n VMID OFFS1_B bit1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit1_dump_p VMID OFFS1 bit1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 2 steered by transmission gates
 xbit2_to_p_n P OFFS2 bit2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit2_to_p_p P OFFS2_B bit2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbit2_dump_n VMID OFFS2_B bit2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit2_dump_p VMID OFFS2 bit2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 3 steered by transmission gates
 xbit3_to_p_n P OFFS3 bit3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit3_to_p_p P OFFS3_B bit3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbit3_dump_n VMID OFFS3_B bit3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit3_dump_p VMID OFFS3 bit3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 4 steered by transmission gates
 xbit4_to_p_n P OFFS4 bit4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit4_to_p_p P OFFS4_B bit4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbit4_dump_n VMID OFFS4_B bit4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
