@@ -68,24 +68,23 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 
 # unit array below the tracks: one pdiff column a unit, poly stripes across all columns, VDD at
-# the bottom, each column's drain up to its bit's bus; a well tap row splits the stack into five
-# and six gates, so no diffusion is 15 um from a tap
+# the bottom, each column's drain up to its bit's bus; a well tap row between the unit's two
+# gates, so no diffusion is 15 um from a tap
 set pitch 1.5
 set end 0.6
-set gate 4.0
-set space 0.42
+set width 1.15
+set unit_gate 19.0
 set buses {bit0 bit1 bit2 bit3 bit4 zero_mirror}
 set bus_pitch 0.7
-proc tier_height {gates} { return [expr {2 * $::end + $gates * $::gate + ($gates - 1) * $::space}] }
-set height [expr {[tier_height 5] + 1.6 + [tier_height 6]}]
+set tier [expr {2 * $end + $unit_gate}]
+set height [expr {2 * $tier + 1.6}]
 set x0 4.0
 set y0 [expr {$tracks_end - 2.0 - ($height + 2.0 + 6 * $bus_pitch)}]
-set y_low_top [expr {$y0 + [tier_height 5]}]
+set y_low_top [expr {$y0 + $tier}]
 set y_high [expr {$y_low_top + 1.6}]
 proc column_x {i} { return [expr {$::x0 + $i * $::pitch}] }
 proc gate_y {g} {
-    if {$g < 5} {return [expr {$::y0 + $::end + $g * ($::gate + $::space)}]}
-    return [expr {$::y_high + $::end + ($g - 5) * ($::gate + $::space)}]
+    return [expr {($g == 0 ? $::y0 : $::y_high) + $::end}]
 }
 
 # common centroid: bit 0 in the middle, the other groups in pairs mirrored about it, each group
@@ -106,15 +105,15 @@ set x_last [column_x [expr {$columns - 1}]]
 rect nwell [expr {$x0 - 3.4}] [expr {$y0 - 1.7}] [expr {$x_last + 3.4}] [expr {$y0 + $height + 1.7}]
 
 # poly stripes with a spine at each side
-for {set g 0} {$g < 11} {incr g} {
-    rect poly [expr {$x0 - 1.5}] [gate_y $g] [expr {$x_last + 1.5}] [expr {[gate_y $g] + $gate}]
+for {set g 0} {$g < 2} {incr g} {
+    rect poly [expr {$x0 - 1.5}] [gate_y $g] [expr {$x_last + 1.5}] [expr {[gate_y $g] + $unit_gate}]
 }
 set spines [list [expr {$x0 - 1.15}] [expr {$x_last + 1.15}]]
 foreach xs $spines {
-    rect poly [expr {$xs - 0.35}] [gate_y 0] [expr {$xs + 0.35}] [expr {[gate_y 10] + $gate}]
-    rect li [expr {$xs - 0.1}] [gate_y 0] [expr {$xs + 0.1}] [expr {[gate_y 10] + $gate}]
-    for {set g 0} {$g < 11} {incr g} {
-        set yc [expr {[gate_y $g] + $gate / 2.0}]
+    rect poly [expr {$xs - 0.35}] [gate_y 0] [expr {$xs + 0.35}] [expr {[gate_y 1] + $unit_gate}]
+    rect li [expr {$xs - 0.1}] [gate_y 0] [expr {$xs + 0.1}] [expr {[gate_y 1] + $unit_gate}]
+    for {set g 0} {$g < 2} {incr g} {
+        set yc [expr {[gate_y $g] + $unit_gate / 2.0}]
         rect pc [expr {$xs - 0.085}] [expr {$yc - 0.085}] [expr {$xs + 0.085}] [expr {$yc + 0.085}]
     }
 }
@@ -135,8 +134,8 @@ set y_bus0 [expr {$y0 + $height + 2.0}]
 for {set i 0} {$i < $columns} {incr i} {
     set x [column_x $i]
     set net [lindex $order $i]
-    foreach {low high first gates} [list $y0 $y_low_top 0 5 $y_high [expr {$y0 + $height}] 5 6] {
-        rect pdiff [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
+    foreach {low high first} [list $y0 $y_low_top 0 $y_high [expr {$y0 + $height}] 1] {
+        rect pdiff [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
         contact $x [expr {$low + 0.3}]
         contact $x [expr {$high - 0.3}]
         if {$net ne "dummy"} {
@@ -145,11 +144,8 @@ for {set i 0} {$i < $columns} {incr i} {
             continue
         }
         # dummy: every diffusion on the gate net, so LVS drops its devices
-        for {set g $first} {$g < $first + $gates - 1} {incr g} {
-            contact $x [expr {[gate_y $g] + $gate + $space / 2.0}]
-        }
         rect li [expr {$x - 0.1}] [expr {$low + 0.135}] [expr {$x + 0.1}] [expr {$high - 0.135}]
-        set yc [expr {[gate_y [expr {$first + 2}]] + $gate / 2.0}]
+        set yc [expr {[gate_y $first] + $unit_gate / 2.0}]
         set xs [lindex $spines [expr {$i == 0 ? 0 : 1}]]
         rect li [expr {min($x, $xs) - 0.1}] [expr {$yc - 0.1}] [expr {max($x, $xs) + 0.1}] [expr {$yc + 0.1}]
     }
@@ -163,10 +159,12 @@ for {set i 0} {$i < $columns} {incr i} {
 
 # n-well taps: a ring, and a row between the tiers inside the spines, joined to the ring in met1
 # over the left spine; met1 along the bottom where it joins the sources' strip
+# contacts held 0.3 um back from each end, so the cuts of two lines meeting at a corner stay
+# 0.17 um apart whatever their lengths
 proc tap_line {x1 y1 x2 y2} {
     set along_x [expr {$x2 - $x1 > $y2 - $y1}]
-    set dx [expr {$along_x ? 0.2 : 0}]
-    set dy [expr {$along_x ? 0 : 0.2}]
+    set dx [expr {$along_x ? 0.3 : 0}]
+    set dy [expr {$along_x ? 0 : 0.3}]
     rect nsd [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y2 + 0.205}]
     rect nsc [expr {$x1 - 0.085 + $dx}] [expr {$y1 - 0.085 + $dy}] [expr {$x2 + 0.085 - $dx}] [expr {$y2 + 0.085 - $dy}]
     rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
@@ -211,7 +209,7 @@ use VDD $x_vdd
 
 # gate net from the left spine
 set x_gate [expr {$x0 - 1.15}]
-set y_gate [expr {[gate_y 10] + $gate / 2.0}]
+set y_gate [expr {[gate_y 1] + $unit_gate / 2.0}]
 mcon_pad $x_gate $y_gate
 via1 $x_gate $y_gate
 via2 $x_gate $y_gate
@@ -221,11 +219,12 @@ use reference $x_gate
 
 # line array below the units: 25 nmos columns with the feed in the middle and a dummy at each end
 # under one poly stripe, in a substrate tap ring; sources up, drains down to their buses
+set line_gate 4.0
 set xn0 [expr {$x0 + 2.0}]
 set line_order [concat dummy [lrepeat 12 line] feed [lrepeat 13 line] dummy]
 set xn_last [expr {$xn0 + ([llength $line_order] - 1) * $pitch}]
 set yn_top [expr {$y0 - 3.7}]
-set yn0 [expr {$yn_top - 2 * $end - $gate}]
+set yn0 [expr {$yn_top - 2 * $end - $line_gate}]
 set yn_gate [expr {$yn0 + $end}]
 set ring_left [expr {$xn0 - 2.3}]
 set ring_right [expr {$xn_last + 2.3}]
@@ -233,8 +232,8 @@ set ring_bottom [expr {$yn0 - 0.8}]
 set ring_top [expr {$yn_top + 0.8}]
 set yn_drain [expr {$ring_bottom - 1.0}]
 set yn_reference [expr {$yn_drain - $bus_pitch}]
-rect poly [expr {$xn0 - 1.5}] $yn_gate [expr {$xn_last + 1.5}] [expr {$yn_gate + $gate}]
-set yc [expr {$yn_gate + $gate / 2.0}]
+rect poly [expr {$xn0 - 1.5}] $yn_gate [expr {$xn_last + 1.5}] [expr {$yn_gate + $line_gate}]
+set yc [expr {$yn_gate + $line_gate / 2.0}]
 foreach xs [list [expr {$xn0 - 1.15}] [expr {$xn_last + 1.15}]] {
     rect pc [expr {$xs - 0.085}] [expr {$yc - 0.085}] [expr {$xs + 0.085}] [expr {$yc + 0.085}]
     rect li [expr {$xs - 0.1}] [expr {$yc - 0.165}] [expr {$xs + 0.1}] [expr {$yc + 0.165}]
@@ -268,8 +267,8 @@ foreach role $line_order {
 # substrate tap ring, met1 along the top joined to the sources' strip
 proc ptap_line {x1 y1 x2 y2} {
     set along_x [expr {$x2 - $x1 > $y2 - $y1}]
-    set dx [expr {$along_x ? 0.2 : 0}]
-    set dy [expr {$along_x ? 0 : 0.2}]
+    set dx [expr {$along_x ? 0.3 : 0}]
+    set dy [expr {$along_x ? 0 : 0.3}]
     rect psd [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y2 + 0.205}]
     rect psc [expr {$x1 - 0.085 + $dx}] [expr {$y1 - 0.085 + $dy}] [expr {$x2 + 0.085 - $dx}] [expr {$y2 + 0.085 - $dy}]
     rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]

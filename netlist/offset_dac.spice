@@ -98,18 +98,9 @@ xoff_reference reference ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=
 xoff_zero zero_mirror ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends offset_dac
 
-* one 8 nA unit: eleven w=1 l=4 devices in series, since the kit bins stop at l=8; drawn in two
-* diffusions of five and six gates with a well tap between them
+* one 8 nA unit: two w=1.15 l=19 devices in series, inside the kit's longest pfet bin (l 8 to 20.2);
+* 44 um2 of gate as the eleven-device unit had. Each in its own diffusion, a well tap row between.
 .subckt offset_dac_unit VDD GATE DRAIN
-x0 stack1 GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.6 pd=1.42 ps=3.2
-x1 stack2 GATE stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
-x2 stack3 GATE stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
-x3 stack4 GATE stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
-x4 stack5 GATE stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.6 as=0.21 pd=3.2 ps=1.42
-x5 stack6 GATE stack5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.6 pd=1.42 ps=3.2
-x6 stack7 GATE stack6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
-x7 stack8 GATE stack7 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
-x8 stack9 GATE stack8 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
-x9 stack10 GATE stack9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42
-x10 DRAIN GATE stack10 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.6 as=0.21 pd=3.2 ps=1.42
+x0 middle GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.15 l=19 ad=0.69 as=0.69 pd=3.5 ps=3.5 ; l sets 8 nA
+x1 DRAIN GATE middle VDD sky130_fd_pr__pfet_01v8 w=1.15 l=19 ad=0.69 as=0.69 pd=3.5 ps=3.5
 .ends offset_dac_unit
