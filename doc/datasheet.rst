@@ -174,10 +174,11 @@ specification with a solution resistance rs of 0.5 to 2 kohm and a double layer 
      - 70 C
      - low
 
-The netlist column says where a figure comes from. bias, we_buffer, commutator, tia_amp and
-gain_ladder are simulated from their extracted layouts (capacitance only) and the other blocks from
-their schematics with estimated wire loads, so a figure of the whole channel is partly extracted. A
-model figure is marked model.
+The netlist column says where a figure comes from. Every drawn block, which is all but ctrl_amp,
+clock_gen and wake_reset, is simulated from its extracted layout (capacitance only) and the others
+from their schematics with estimated wire loads; a channel figure names the blocks that its runs
+simulated from schematics. The top-level wiring is an estimate until the macro is drawn. A model
+figure is marked model.
 
 .. include:: tables/characteristics.rst
 

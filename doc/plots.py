@@ -187,7 +187,8 @@ def run_folder(spec, bench, where):
 
 
 def netlist_of(folder):
-    """'extracted', 'schematic' or 'partly extracted', from the cells that the run simulated."""
+    """'extracted', 'schematic' or 'extracted but' the schematic cells, from the cells that the run
+    simulated."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise FileNotFoundError(f"no cell netlist {path}")
@@ -205,7 +206,9 @@ def netlist_of(folder):
         raise ValueError(f"{path} holds no subcircuit")
     if all(kinds.values()):
         return "extracted"
-    return "partly extracted" if any(kinds.values()) else "schematic"
+    if not any(kinds.values()):
+        return "schematic"
+    return "extracted but " + ", ".join(sorted(name for name, drawn in kinds.items() if not drawn))
 
 
 def read_config(path=CONFIG):
@@ -449,8 +452,13 @@ def powerdown_split(build, run, corner="fast_hot"):
     rows += [[block, "VDDL, from the header", picoamperes(value), ""]
              for block, value in sorted(logic.items(), key=lambda item: -item[1])]
     rows.append(["total", "VDD", picoamperes(total), "100"])
+    missing = [name for name in ("vmid_na", "vwe_na", "vout_v") if name not in figures]
+    if missing:
+        raise ValueError(f"{path} prints no {', '.join(missing)}")
+    pins = (f"The VMID pin feeds {figures['vmid_na']:.3f} nA and the VWE pin {figures['vwe_na']:.4f} nA, "
+            f"and VOUT sits at {figures['vout_v'] * 1e6:.1f} uV.")
     return generated_note([f"the powerdown bench's log at {corner}"], run) + rst_table(
-        ["Block", "Supply", "nA", "Share of the total, %"], rows)
+        ["Block", "Supply", "nA", "Share of the total, %"], rows) + ["", pins]
 
 
 def trim_codes(build, run, limits):
