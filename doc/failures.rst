@@ -276,7 +276,9 @@ Offset DAC's taps and latch-up (offset_dac, first drawing)
    contacts without overhang (li.5); the first array was one 49 um tall diffusion (LU.3); the line
    nfets had a tap only every eight devices (LU.2). Each side's contacts stop 0.2 um short of its
    ends, each unit's stack is split with a tap row between, and the line is a column array in a
-   tap ring, which also took the block from 19,217 to 8,210 um2.
+   tap ring, which also took the block from 19,217 to 8,210 um2. When the two-device units changed
+   the ring's height, the cuts of two tap lines meeting at a corner landed 0.04 um apart
+   (licon.2); each line's contacts are held 0.3 um back from its ends.
 
 Channel
 -------
@@ -448,3 +450,20 @@ Function captures not settled at slow_cold (function, slow_cold, commit 185b3fa)
    the ripple's low point, and reruns a capture more than 0.4 mV from its extrapolated final value
    for 201 us from there. A first rerun of 121 us was left 0.72 mV out, since the rerun's other
    states start from the operating point and kick VOUT by up to 4 mV.
+
+Drawn offset DAC adding 56% to a channel run (function, typical)
+   Each 8 nA unit was a stack of eleven w=1 l=4 pfets, so the drawn DAC brought 545 devices into
+   every channel run, which parallel fingers cannot merge: the function bench at typical took
+   361.8 CPU-seconds against 232.4 with the schematic, run side by side. The kit's continuous
+   models bin pfets up to l = 20.2 um, so a unit is now two w=1.15 l=19 pfets (43.7 um2 of gate
+   against 44) and the extraction merges to 122 devices: 117.0 CPU-seconds against 288.4 for the
+   eleven-device drawing, side by side. The units and the l=4 reference now sit in different
+   length bins, so the step spreads from 7.11 nA at slow_cold to 8.81 nA at fast_hot, against 7.67
+   to 8.34 before; the trim picks its code at each corner, so this moves only the half step.
+
+Offset after trim of 60.1 nA at slow_cold (transfer, slow_cold, commit 66962cb)
+   The power-down switches at the foot of the integrator's Vp divider and in Ra, 10/0.5 um with
+   about 200 ohm on, raised Vp by 0.29 mV and Ra by 0.04%, moving the intercept by 0.7 mV, 18 nA at
+   the input: 42.372 nA before them. Runs with the multiplier, the integrator or the DAC from its
+   schematic gave 65.1, 60.3 and 60.1 nA, so the drawing had no share. Each switch is now ten
+   such units, about 20 ohm.

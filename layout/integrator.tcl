@@ -74,8 +74,14 @@ for {set index 0} {$index < 5} {incr index} {
     set x [device output_$index $n 6 4 $x]
 }
 set x [tap tap_n_2 p $x]
-set x [device rvp_switch $n 10 0.5 $x]
-set x [device ra_switch $n 10 0.5 $x]
+for {set index 0} {$index < 10} {incr index} {
+    set x [device rvp_switch_$index $n 10 0.5 $x]
+}
+set x [tap tap_n_4 p $x]
+for {set index 0} {$index < 10} {incr index} {
+    set x [device ra_switch_$index $n 10 0.5 $x]
+}
+set x [tap tap_n_5 p $x]
 set x [device hold_n $n 1 0.15 $x]
 set x [device off_first $n 0.42 0.5 $x]
 set x [device off_output $n 0.42 0.5 $x]
@@ -115,8 +121,10 @@ wire load VSS first_mirror first
 for {set index 0} {$index < 5} {incr index} {
     wire output_$index VSS first VOUT
 }
-wire rvp_switch VSS ENABLE rvp_foot
-wire ra_switch P ENABLE ra_switch
+for {set index 0} {$index < 10} {incr index} {
+    wire rvp_switch_$index VSS ENABLE rvp_foot
+    wire ra_switch_$index P ENABLE ra_switch
+}
 wire hold_n P hold_close FB
 wire off_first VSS ENABLE_B first
 wire off_output VSS ENABLE_B VOUT

@@ -29,7 +29,9 @@ xrvp_bottom2 rvp_bottom_1 rvp_bottom_2 VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xrvp_bottom3 rvp_bottom_2 rvp_bottom_3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
 xrvp_bottom4 rvp_bottom_3 rvp_bottom_4 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
 xrvp_bottom5 rvp_bottom_4 rvp_foot VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xrvp_switch rvp_foot ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; opens in power-down, 0.1% of the foot
+* a switch's on resistance moves the intercept: 200 ohm at the foot and in ra gave 0.7 mV, 18 nA
+* at the input, so each is ten units, about 20 ohm
+xrvp_switch rvp_foot ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 ; opens in power-down
 xcvp vp VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 m=6 mf=6 ; filter, 10 pF
 
 * feedback, r3 = ra = 16 units
@@ -65,7 +67,7 @@ xra_13 ra_12 ra_13 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
 xra_14 ra_13 ra_14 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
 xra_15 ra_14 ra_15 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
 xra_16 ra_15 ra_switch VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_switch ra_switch ENABLE P VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; opens in power-down, at p for overdrive
+xra_switch ra_switch ENABLE P VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 ; opens in power-down, at p for overdrive
 xrz FB zero VSS sky130_fd_pr__res_high_po w=5.73 l=13.35 ; 830 ohm, rz c2 = 100 ns against the tia pole
 xc2 P zero sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 m=72 mf=72 ; 120.7 pF, bottom plate on the low-impedance side
 
