@@ -466,4 +466,11 @@ Offset after trim of 60.1 nA at slow_cold (transfer, slow_cold, commit 66962cb)
    about 200 ohm on, raised Vp by 0.29 mV and Ra by 0.04%, moving the intercept by 0.7 mV, 18 nA at
    the input: 42.372 nA before them. Runs with the multiplier, the integrator or the DAC from its
    schematic gave 65.1, 60.3 and 60.1 nA, so the drawing had no share. Each switch is now ten
-   such units, about 20 ohm.
+   such units, about 20 ohm: 41.0 nA at slow_cold and 42.5 nA at fast_hot (signoff sim of transfer
+   at each corner on commit 37717e0, no mismatch samples).
+
+VMID feeding 54 nA in power-down through the offset DAC (powerdown, fast_hot, commit 37717e0)
+   With transmission gates on every bit, a clear bit's dump pfet (gate OFFSk, low) and its pfet to
+   P (gate OFFSk_B, which falls with VDDL) both conducted in power-down, so VMID fed P and VOUT's
+   clamp through R3. The bits now reach P through one transmission gate on ENABLE and ENABLE_B,
+   which opens in power-down: 0.338 nA.

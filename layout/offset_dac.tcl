@@ -8,7 +8,7 @@ set y -1.2
 foreach {net width} {
     ENABLE 0.28 ENABLE_B 0.28 OFFS0 0.28 OFFS1 0.28 OFFS2 0.28 OFFS3 0.28 OFFS4 0.28
     OFFS0_B 0.28 OFFS1_B 0.28 OFFS2_B 0.28 OFFS3_B 0.28 OFFS4_B 0.28 BIAS_DAC_N 0.28
-    P 0.28 VMID 0.28 VSS 1.2 VDD 1.2 reference 0.28 zero_mirror 0.28
+    P 0.28 output 0.28 VMID 0.28 VSS 1.2 VDD 1.2 reference 0.28 zero_mirror 0.28
     bit0 0.28 bit1 0.28 bit2 0.28 bit3 0.28 bit4 0.28
 } {
     set y [expr {$y - $width / 2.0}]
@@ -30,6 +30,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set x [device to_p_n_$bit $n 0.42 0.5 $x]
     set x [device dump_n_$bit $n 0.42 0.5 $x]
 }
+set x [device output_n $n 0.42 0.5 $x]
 set x [device off_line $n 0.42 0.5 $x]
 set x [device off_zero $n 0.42 0.5 $x]
 set x [tap tap_n_right p $x]
@@ -46,6 +47,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set x [device to_p_p_$bit $p 1 0.5 $x]
     set x [device dump_p_$bit $p 1 0.5 $x]
 }
+set x [device output_p $p 1 0.5 $x]
 set x [device off_reference $p 0.42 0.5 $x]
 set x [tap tap_p_right n $x]
 rect nwell $pmos_start -0.6 [expr {$x + 0.2}] 3.4
@@ -60,10 +62,12 @@ for {set index 0} {$index < 5} {incr index} {
     wire reference_$index VDD reference reference
 }
 wire off_reference VDD ENABLE reference
+wire output_n output ENABLE P
+wire output_p output ENABLE_B P
 for {set bit 0} {$bit < 5} {incr bit} {
-    wire to_p_n_$bit bit$bit OFFS$bit P
+    wire to_p_n_$bit bit$bit OFFS$bit output
     wire dump_n_$bit bit$bit OFFS${bit}_B VMID
-    wire to_p_p_$bit bit$bit OFFS${bit}_B P
+    wire to_p_p_$bit bit$bit OFFS${bit}_B output
     wire dump_p_$bit bit$bit OFFS$bit VMID
 }
 
