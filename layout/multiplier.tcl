@@ -3,48 +3,93 @@ set cell multiplier
 
 source [file join [file dirname [info script]] row.tcl]
 
-# tracks, top down: signals by the devices, supplies as a shield, the clocks last, so M and MB
-# cross every other net at right angles and run beside none of the signal tracks
-set y -1.2
-foreach {net width} {
-    P 0.28 TAP 0.28 VMID 0.28 mirror_in 0.28 cascode_p 0.28 cascode_n 0.28 sink_foot 0.28
-    source_foot 0.28 copy_tap 0.28 copy_vmid 0.28 load_tap 0.28 load_vmid 0.28 quad_a 0.28 quad_b 0.28
-    drain_tap 0.28 drain_vmid 0.28 source_tap 0.28 source_vmid 0.28 load_tap_mid 0.28
-    copy_tap_mid 0.28 copy_vmid_mid 0.28 load_vmid_mid 0.28 load_tap_top 0.28 copy_tap_top 0.28
-    copy_vmid_top 0.28 load_vmid_top 0.28 mirror_in_foot 0.28 mirror_out_foot 0.28 mirror_first 0.28
-    mirror_second 0.28 mirror_first_bottom 0.28 mirror_second_bottom 0.28 vcn_bottom 0.28
-    vcp_top 0.28 VDD 1.2 VSS 1.2 ENABLE 0.28 ENABLE_B 0.28 BIAS_MULT_P 0.28 BIAS_MULT_N 0.28
-    MB 0.28 M 0.28
-} {
-    set y [expr {$y - $width / 2.0}]
-    set tracks($net) [list $y $width]
-    set y [expr {$y - $width / 2.0 - 0.3}]
+# the row folded into bands stacked top down, each band's devices over its own tracks; a net in
+# several bands joins its tracks with a metal3 column, M and MB at the right edge, the rest at the left
+set band 0
+set base 0.0
+set rows_left 16.0
+proc band_tracks {number nets} {
+    global tracks base band
+    set band $number
+    set y [expr {$base - 1.2}]
+    foreach {net width} $nets {
+        set y [expr {$y - $width / 2.0}]
+        set tracks($number,$net) [list $y $width]
+        set y [expr {$y - $width / 2.0 - 0.3}]
+    }
+    return $y
 }
-set channel_bottom $y
 
-load $cell
-set p sky130_fd_pr__pfet_01v8
-set p_lvt sky130_fd_pr__pfet_01v8_lvt
-set n sky130_fd_pr__nfet_01v8
-set n_lvt sky130_fd_pr__nfet_01v8_lvt
+proc track_y {net} {
+    global tracks band
+    return [lindex $tracks($band,$net) 0]
+}
 
-# roles of each instance: source, gate, drain
-proc role {instance s g d} {
-    global roles
-    set roles($instance) [list $s $g $d]
+proc use {net x} {
+    global spans band
+    set key $band,$net
+    if {![info exists spans($key)]} {set spans($key) [list $x $x]}
+    lassign $spans($key) low high
+    set spans($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+proc device {instance type w l x} {
+    global geometry devices cell base band placed
+    set name [device_cell $type $w $l]
+    load $cell
+    lassign $geometry($name) dx1 dy1 dx2 dy2 px1 py1 px2 py2
+    set tx [expr {[u $x] - $dx1 - 29}]
+    set ty [expr {[u $base] - $dy1}]
+    box values $tx $ty $tx $ty
+    getcell $name child 0 0
+    set drain [expr {$x + ($dx2 - $dx1 - 58) / 200.0}]
+    set riser [expr {$drain + 0.5}]
+    set devices($instance) [list $x $drain $riser \
+        [expr {($px1 + $tx) / 200.0}] [expr {($py1 + $ty) / 200.0}] [expr {($py2 + $ty) / 200.0}]]
+    set placed($instance) [list $band $base]
+    return [expr {$riser + 0.55}]
+}
+
+proc terminal {instance side net} {
+    global devices placed band
+    lassign $placed($instance) band bottom
+    lassign $devices($instance) source drain
+    set x [expr {$side eq "s" ? $source : $drain}]
+    set y [track_y $net]
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+    via1 $x $y
+    use $net $x
+}
+
+rename gate row_gate
+proc gate {instance net} {
+    global placed band
+    set band [lindex $placed($instance) 0]
+    row_gate $instance $net
+}
+
+proc port_label {number net} {
+    global spans band
+    set band $number
+    lassign $spans($number,$net) low high
+    set y [track_y $net]
+    box values [u [expr {$low - 0.3}]] [u [expr {$y - 0.1}]] [u [expr {$low - 0.1}]] [u [expr {$y + 0.1}]]
+    label $net c metal2
 }
 
 # well or substrate tap as tall as the devices beside it, for latch-up
 proc body_tap {instance kind x height net} {
-    global devices tapnet
+    global devices tapnet base band placed
     if {$kind eq "n"} {set diffusion nsd; set contact nsc} else {set diffusion psd; set contact psc}
-    rect $diffusion [expr {$x - 0.205}] 0 [expr {$x + 0.205}] $height
-    rect $contact [expr {$x - 0.085}] 0.12 [expr {$x + 0.085}] [expr {$height - 0.12}]
-    rect li [expr {$x - 0.085}] 0.04 [expr {$x + 0.085}] [expr {$height - 0.04}]
-    rect mcon [expr {$x - 0.085}] 0.2 [expr {$x + 0.085}] [expr {$height - 0.2}]
-    rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$height - 0.14}]
+    set top [expr {$base + $height}]
+    rect $diffusion [expr {$x - 0.205}] $base [expr {$x + 0.205}] $top
+    rect $contact [expr {$x - 0.085}] [expr {$base + 0.12}] [expr {$x + 0.085}] [expr {$top - 0.12}]
+    rect li [expr {$x - 0.085}] [expr {$base + 0.04}] [expr {$x + 0.085}] [expr {$top - 0.04}]
+    rect mcon [expr {$x - 0.085}] [expr {$base + 0.2}] [expr {$x + 0.085}] [expr {$top - 0.2}]
+    rect m1 [expr {$x - 0.115}] $base [expr {$x + 0.115}] [expr {$top - 0.14}]
     set devices($instance) [list $x $x $x 0 0 0]
     set tapnet($instance) $net
+    set placed($instance) [list $band $base]
     return [expr {$x + 1.0}]
 }
 
@@ -66,15 +111,28 @@ proc array_row {prefix type w l names x {every 0} {net ""} {gap 0}} {
     return $x
 }
 
+load $cell
+set p sky130_fd_pr__pfet_01v8
+set p_lvt sky130_fd_pr__pfet_01v8_lvt
+set n sky130_fd_pr__nfet_01v8
+set n_lvt sky130_fd_pr__nfet_01v8_lvt
+
+# band 1, p bias and n mirror; tracks: signals by the devices, supplies as a shield, the clocks last
+set bottom [band_tracks 1 {
+    P 0.28 mirror_in 0.28 cascode_p 0.28 cascode_n 0.28 mirror_in_foot 0.28 mirror_out_foot 0.28
+    mirror_first 0.28 mirror_second 0.28 mirror_first_bottom 0.28 mirror_second_bottom 0.28
+    vcn_bottom 0.28 vcp_top 0.28 VDD 1.2 VSS 1.2 ENABLE 0.28 ENABLE_B 0.28 BIAS_MULT_P 0.28
+    MB 0.28 M 0.28
+}]
 # p bias: mirror reference, feed, cascode reference, clamps
-set x 1.0
+set x $rows_left
 set x [body_tap tap_bias_p_0 n $x 8 VDD]
 set x [array_row bias_p $p 2 1 {dummy_p bias_p bias_p bias_p bias_p bias_p feed bias_p bias_p bias_p bias_p bias_p dummy_p} $x 7]
 set x [body_tap tap_bias_p_1 n $x 8 VDD]
 set x [device bias_cascode_p $p 8 0.5 $x]
 set x [array_row clamp_p $p 0.42 0.5 {off_bias_p off_cascode_p} $x]
 set x [body_tap tap_bias_p_2 n $x 8 VDD]
-rect nwell 0 -0.6 [expr {$x + 0.2}] 10.6
+rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 10.6}]
 
 # n mirror: cascode reference, mirror cascodes, swap, mirror halves
 set x [expr {$x + 2.5}]
@@ -90,11 +148,16 @@ set x [body_tap tap_mirror_3 p $x 8 VSS]
 set x [expr {$x + 0.5}]
 set x [array_row mirror_half $n_lvt 8 2 {dummy_n first second second first first second second first dummy_n} $x 5]
 set x [body_tap tap_mirror_4 p [expr {$x + 0.5}] 8 VSS]
-set mirror_end $x
+set right $x
 
-# main p row: long lvt cascodes, chopper 2, load and copy cascodes, loads and copies, chopper 1's pfets
-set x [expr {$x + 2.5}]
-set main_p_start $x
+# band 2, long lvt cascodes, chopper 2, load clamps, chopper 1's pfets
+set base [expr {$bottom - 12.5}]
+set bottom [band_tracks 2 {
+    P 0.28 mirror_in 0.28 sink_foot 0.28 source_foot 0.28 copy_tap 0.28 copy_vmid 0.28
+    cascode_p 0.28 load_tap 0.28 load_vmid 0.28 quad_a 0.28 quad_b 0.28 VDD 1.2 ENABLE 0.28
+    MB 0.28 M 0.28
+}]
+set x $rows_left
 set x [body_tap tap_main_0 n $x 8 VDD]
 set x [expr {$x + 0.5}]
 set names {dummy_p}
@@ -107,15 +170,30 @@ set x [body_tap tap_main_2 n [expr {$x + 0.5}] 8 VDD]
 # chopper 2 mirrored about its axis, tap side left
 set x [array_row swap $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
 set x [body_tap tap_main_3 n $x 8 VDD]
+set x [array_row clamp_load $p 0.42 0.5 {off_load_tap off_load_vmid} $x]
+set x [body_tap tap_main_4 n $x 8 VDD]
+# chopper 1's pfets mirrored about the axis, tap side left
+set x [array_row chop_p $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
+set x [body_tap tap_main_5 n $x 8 VDD]
+rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 10.6}]
+set right [expr {max($right, $x)}]
+
+# band 3, load and copy cascodes, loads and copies
+set base [expr {$bottom - 12.5}]
+set bottom [band_tracks 3 {
+    copy_tap 0.28 copy_vmid 0.28 load_tap 0.28 load_vmid 0.28 cascode_p 0.28 load_tap_mid 0.28
+    copy_tap_mid 0.28 copy_vmid_mid 0.28 load_vmid_mid 0.28 load_tap_top 0.28 copy_tap_top 0.28
+    copy_vmid_top 0.28 load_vmid_top 0.28 VDD 1.2
+}]
+set x $rows_left
+set x [body_tap tap_cascode_0 n $x 8 VDD]
 set names {dummy_p}
 for {set index 0} {$index < 9} {incr index} {
     lappend names {*}[expr {$index % 2 ? {load_vmid copy_vmid copy_tap load_tap} : {load_tap copy_tap copy_vmid load_vmid}}]
 }
 lappend names dummy_p
 set x [array_row cascode $p 8 0.5 $names $x 7]
-set x [body_tap tap_main_4 n $x 8 VDD]
-set x [array_row clamp_load $p 0.42 0.5 {off_load_tap off_load_vmid} $x]
-set x [body_tap tap_main_5 n $x 8 VDD]
+set x [body_tap tap_cascode_1 n $x 8 VDD]
 for {set group 0} {$group < 4} {incr group} {
     set names {}
     if {$group == 0} {lappend names dummy_p}
@@ -126,16 +204,20 @@ for {set group 0} {$group < 4} {incr group} {
     set x [array_row load_$group $p 8 0.15 $names $x 8]
     set x [body_tap tap_load_$group n $x 8 VDD]
 }
-# chopper 1's pfets mirrored about the axis, tap side left
-set x [array_row chop_p $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
-set x [body_tap tap_main_6 n $x 8 VDD]
-set main_p_end $x
-rect nwell [expr {$main_p_start - 0.6}] -0.6 [expr {$main_p_end + 0.2}] 10.6
+rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 10.6}]
+set right [expr {max($right, $x)}]
 
+# band 4, the deep n-well and the n tails
+set base [expr {$bottom - 28.0}]
+set bottom [band_tracks 4 {
+    TAP 0.28 VMID 0.28 drain_tap 0.28 drain_vmid 0.28 source_tap 0.28 source_vmid 0.28 quad_a 0.28
+    quad_b 0.28 load_tap 0.28 load_vmid 0.28 cascode_p 0.28 VDD 1.2 VSS 1.2 ENABLE_B 0.28
+    BIAS_MULT_N 0.28 MB 0.28 M 0.28
+}]
 # deep n-well with one p-well island a body net, nwell strips between them
-set well_left [expr {$main_p_end + 6.0}]
-set well_bottom -1.6
-set well_top 22.6
+set well_left [expr {$rows_left + 3.0}]
+set well_bottom [expr {$base - 1.6}]
+set well_top [expr {$base + 22.6}]
 set x [expr {$well_left + 1.03 + 0.8}]
 set islands {}
 proc island {name body type w l names {gap 0}} {
@@ -186,7 +268,8 @@ set x [body_tap tap_tail_2 p $x 4 VSS]
 set x [device feed_cascode_p $n 4 2 $x]
 set x [device off_bias_n $n 0.42 0.5 $x]
 set x [body_tap tap_tail_3 p $x 4 VSS]
-set row_end $x
+set right [expr {max($right, $x)}]
+set channel_bottom $bottom
 
 # wiring
 foreach name [array names tapnet] {
@@ -329,7 +412,12 @@ proc resistor_cell {w l} {
 }
 
 set resistor_top [expr {$channel_bottom - 1.0}]
-set resistor_x 2.0
+set resistor_x $rows_left
+# the band whose track each resistor net rises to
+array set home {
+    VDD 4 VSS 4 source_vmid 4 source_tap 4 load_tap_top 3 copy_tap_top 3 copy_vmid_top 3
+    load_vmid_top 3 vcp_top 1 vcn_bottom 1 mirror_first_bottom 1 mirror_second_bottom 1
+}
 # places units left to right; returns the heads of each unit as {x top bottom}
 proc resistor_row {w l count} {
     global resistor_geometry resistor_top resistor_x cell
@@ -350,8 +438,10 @@ proc resistor_row {w l count} {
     return $heads
 }
 
-# metal3 up from a head, since a metal1 riser from below would meet the devices' risers from above
+# metal3 up from a head, since a metal1 riser from below would meet the devices' risers from above;
+# a riser to band 1 or 3 crosses the bands between
 proc riser {x y net} {
+    set ::band $::home($net)
     set track [track_y $net]
     via1 $x $y
     via2 $x $y
@@ -379,7 +469,7 @@ proc string_of {w l nets} {
         set y [expr {$index % 2 ? $top : $bottom}]
         rect m1 [expr {$x1 - 0.125}] [expr {$y - 0.4}] [expr {$x2 + 0.125}] [expr {$y + 0.4}]
         set net [lindex $nets [expr {$index + 1}]]
-        if {[info exists ::tracks($net)]} {riser $x1 $y $net}
+        if {[info exists ::home($net)]} {riser $x1 $y $net}
     }
     set last [lindex $heads end]
     if {$count % 2} {
@@ -406,9 +496,36 @@ foreach {net} {load_tap_top copy_tap_top copy_vmid_top load_vmid_top} {
 # degeneration from source_vmid to source_tap
 string_of 0.35 30.2 {source_vmid rdeg_a rdeg_b source_tap}
 
+# a column for each net in more than one band
+set left 1.0
+set clock_x [expr {$right + 1.5}]
+foreach key [lsort [array names spans]] {
+    lassign [split $key ,] number net
+    lappend bands($net) $number
+}
+foreach net [lsort [array names bands]] {
+    if {[llength $bands($net)] < 2} continue
+    if {$net in {M MB}} {
+        set column_x $clock_x
+        set clock_x [expr {$clock_x + 1.0}]
+    } else {
+        set column_x $left
+        set left [expr {$left + 1.0}]
+    }
+    set ys {}
+    foreach band $bands($net) {
+        set y [track_y $net]
+        via2 $column_x $y
+        use $net $column_x
+        lappend ys $y
+    }
+    rect m3 [expr {$column_x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$column_x + 0.2}] [tcl::mathfunc::max {*}$ys]
+}
+puts "columns left to $left, clocks to $clock_x"
+
 draw_tracks
-foreach net {VDD VSS VMID TAP P M MB BIAS_MULT_N BIAS_MULT_P ENABLE ENABLE_B} {
-    port_label $net
+foreach {net number} {VDD 1 VSS 1 VMID 4 TAP 4 P 1 M 1 MB 1 BIAS_MULT_N 4 BIAS_MULT_P 1 ENABLE 1 ENABLE_B 1} {
+    port_label $number $net
 }
 
 select top cell
