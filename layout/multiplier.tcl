@@ -207,12 +207,11 @@ for {set group 0} {$group < 4} {incr group} {
 rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 10.6}]
 set right [expr {max($right, $x)}]
 
-# band 4, the deep n-well and the n tails
-set base [expr {$bottom - 28.0}]
+# band 4, the deep n-well and the resistors beside it, as tall as the longest unit
+set base [expr {$bottom - 38.5}]
 set bottom [band_tracks 4 {
     TAP 0.28 VMID 0.28 drain_tap 0.28 drain_vmid 0.28 source_tap 0.28 source_vmid 0.28 quad_a 0.28
-    quad_b 0.28 load_tap 0.28 load_vmid 0.28 cascode_p 0.28 VDD 1.2 VSS 1.2 ENABLE_B 0.28
-    BIAS_MULT_N 0.28 MB 0.28 M 0.28
+    quad_b 0.28 load_tap 0.28 load_vmid 0.28 VDD 1.2 VSS 1.2 MB 0.28 M 0.28
 }]
 # deep n-well with one p-well island a body net, nwell strips between them
 set well_left [expr {$rows_left + 3.0}]
@@ -253,8 +252,15 @@ sky130::subconn_guard_draw
 body_tap ring_left p $ring_left 20 VSS
 body_tap ring_right p $ring_right 20 VSS
 
-# n tails: the reference between the two tails, interleaved
-set x [expr {$ring_right + 2.0}]
+set resistor_x [expr {$ring_right + 3.0}]
+set resistor_top [expr {$base + 36.5}]
+
+# band 5, n tails: the reference between the two tails, interleaved
+set base [expr {$bottom - 8.0}]
+set bottom [band_tracks 5 {
+    source_tap 0.28 source_vmid 0.28 cascode_p 0.28 VSS 1.2 ENABLE_B 0.28 BIAS_MULT_N 0.28
+}]
+set x $rows_left
 set x [body_tap tap_tail_0 p $x 4 VSS]
 set names {dummy_n}
 for {set index 0} {$index < 5} {incr index} {lappend names reference}
@@ -269,7 +275,6 @@ set x [device feed_cascode_p $n 4 2 $x]
 set x [device off_bias_n $n 0.42 0.5 $x]
 set x [body_tap tap_tail_3 p $x 4 VSS]
 set right [expr {max($right, $x)}]
-set channel_bottom $bottom
 
 # wiring
 foreach name [array names tapnet] {
@@ -395,7 +400,7 @@ wire bias_cascode_n vcn_bottom cascode_n cascode_n
 wire feed_cascode_p VSS BIAS_MULT_N cascode_p
 wire off_bias_n VSS ENABLE_B BIAS_MULT_N
 
-# resistors under the tracks, tops in one line; a series string joins its units head to head
+# resistors beside the deep n-well, tops in one line; a series string joins its units head to head
 proc resistor_cell {w l} {
     global resistor_geometry
     set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
@@ -411,8 +416,6 @@ proc resistor_cell {w l} {
     return $name
 }
 
-set resistor_top [expr {$channel_bottom - 1.0}]
-set resistor_x $rows_left
 # the band whose track each resistor net rises to
 array set home {
     VDD 4 VSS 4 source_vmid 4 source_tap 4 load_tap_top 3 copy_tap_top 3 copy_vmid_top 3
@@ -438,14 +441,14 @@ proc resistor_row {w l count} {
     return $heads
 }
 
-# metal3 up from a head, since a metal1 riser from below would meet the devices' risers from above;
-# a riser to band 1 or 3 crosses the bands between
+# metal3 from a head to its track, since metal1 would meet the devices' risers; a riser to band 1 or 3
+# crosses the bands between
 proc riser {x y net} {
     set ::band $::home($net)
     set track [track_y $net]
     via1 $x $y
     via2 $x $y
-    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $track
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $track)}] [expr {$x + 0.2}] [expr {max($y, $track)}]
     via2 $x $track
     use $net $x
 }
@@ -524,7 +527,7 @@ foreach net [lsort [array names bands]] {
 puts "columns left to $left, clocks to $clock_x"
 
 draw_tracks
-foreach {net number} {VDD 1 VSS 1 VMID 4 TAP 4 P 1 M 1 MB 1 BIAS_MULT_N 4 BIAS_MULT_P 1 ENABLE 1 ENABLE_B 1} {
+foreach {net number} {VDD 1 VSS 1 VMID 4 TAP 4 P 1 M 1 MB 1 BIAS_MULT_N 5 BIAS_MULT_P 1 ENABLE 1 ENABLE_B 1} {
     port_label $number $net
 }
 
