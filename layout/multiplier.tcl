@@ -207,11 +207,12 @@ for {set group 0} {$group < 4} {incr group} {
 rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 10.6}]
 set right [expr {max($right, $x)}]
 
-# band 4, the deep n-well and the resistors beside it, as tall as the longest unit
-set base [expr {$bottom - 38.5}]
+# band 4, the deep n-well, and beside it the n tails under the resistors
+set base [expr {$bottom - 44.0}]
 set bottom [band_tracks 4 {
     TAP 0.28 VMID 0.28 drain_tap 0.28 drain_vmid 0.28 source_tap 0.28 source_vmid 0.28 quad_a 0.28
-    quad_b 0.28 load_tap 0.28 load_vmid 0.28 VDD 1.2 VSS 1.2 MB 0.28 M 0.28
+    quad_b 0.28 load_tap 0.28 load_vmid 0.28 cascode_p 0.28 VDD 1.2 VSS 1.2 ENABLE_B 0.28
+    BIAS_MULT_N 0.28 MB 0.28 M 0.28
 }]
 # deep n-well with one p-well island a body net, nwell strips between them
 set well_left [expr {$rows_left + 3.0}]
@@ -252,15 +253,12 @@ sky130::subconn_guard_draw
 body_tap ring_left p $ring_left 20 VSS
 body_tap ring_right p $ring_right 20 VSS
 
+# the units' lowest metal 1.5 um over the tails
 set resistor_x [expr {$ring_right + 3.0}]
-set resistor_top [expr {$base + 36.5}]
+set resistor_top [expr {$base + 42.0}]
 
-# band 5, n tails: the reference between the two tails, interleaved
-set base [expr {$bottom - 8.0}]
-set bottom [band_tracks 5 {
-    source_tap 0.28 source_vmid 0.28 cascode_p 0.28 VSS 1.2 ENABLE_B 0.28 BIAS_MULT_N 0.28
-}]
-set x $rows_left
+# n tails: the reference between the two tails, interleaved
+set x [expr {$ring_right + 2.0}]
 set x [body_tap tap_tail_0 p $x 4 VSS]
 set names {dummy_n}
 for {set index 0} {$index < 5} {incr index} {lappend names reference}
@@ -527,7 +525,7 @@ foreach net [lsort [array names bands]] {
 puts "columns left to $left, clocks to $clock_x"
 
 draw_tracks
-foreach {net number} {VDD 1 VSS 1 VMID 4 TAP 4 P 1 M 1 MB 1 BIAS_MULT_N 5 BIAS_MULT_P 1 ENABLE 1 ENABLE_B 1} {
+foreach {net number} {VDD 1 VSS 1 VMID 4 TAP 4 P 1 M 1 MB 1 BIAS_MULT_N 4 BIAS_MULT_P 1 ENABLE 1 ENABLE_B 1} {
     port_label $number $net
 }
 
