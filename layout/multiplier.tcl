@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] row.tcl]
 # several bands joins its tracks with a metal3 column, M and MB at the right edge, the rest at the left
 set band 0
 set base 0.0
-set rows_left 16.0
+set rows_left 13.5
 proc band_tracks {number nets} {
     global tracks base band
     set band $number
@@ -151,7 +151,7 @@ set x [body_tap tap_mirror_4 p [expr {$x + 0.5}] 8 VSS]
 set right $x
 
 # band 2, long lvt cascodes, chopper 2, load clamps, chopper 1's pfets
-set base [expr {$bottom - 12.5}]
+set base [expr {$bottom - 9.5}]
 set bottom [band_tracks 2 {
     P 0.28 mirror_in 0.28 sink_foot 0.28 source_foot 0.28 copy_tap 0.28 copy_vmid 0.28
     cascode_p 0.28 load_tap 0.28 load_vmid 0.28 quad_a 0.28 quad_b 0.28 VDD 1.2 ENABLE 0.28
@@ -179,7 +179,7 @@ rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [exp
 set right [expr {max($right, $x)}]
 
 # band 3, load and copy cascodes, loads and copies
-set base [expr {$bottom - 12.5}]
+set base [expr {$bottom - 9.5}]
 set bottom [band_tracks 3 {
     copy_tap 0.28 copy_vmid 0.28 load_tap 0.28 load_vmid 0.28 cascode_p 0.28 load_tap_mid 0.28
     copy_tap_mid 0.28 copy_vmid_mid 0.28 load_vmid_mid 0.28 load_tap_top 0.28 copy_tap_top 0.28
@@ -208,7 +208,7 @@ rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [exp
 set right [expr {max($right, $x)}]
 
 # band 4, the deep n-well, and beside it the n tails under the resistors
-set base [expr {$bottom - 44.0}]
+set base [expr {$bottom - 43.0}]
 set bottom [band_tracks 4 {
     TAP 0.28 VMID 0.28 drain_tap 0.28 drain_vmid 0.28 source_tap 0.28 source_vmid 0.28 quad_a 0.28
     quad_b 0.28 load_tap 0.28 load_vmid 0.28 cascode_p 0.28 VDD 1.2 VSS 1.2 ENABLE_B 0.28
@@ -508,10 +508,10 @@ foreach net [lsort [array names bands]] {
     if {[llength $bands($net)] < 2} continue
     if {$net in {M MB}} {
         set column_x $clock_x
-        set clock_x [expr {$clock_x + 1.0}]
+        set clock_x [expr {$clock_x + 0.8}]
     } else {
         set column_x $left
-        set left [expr {$left + 1.0}]
+        set left [expr {$left + 0.8}]
     }
     set ys {}
     foreach band $bands($net) {
