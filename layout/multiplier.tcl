@@ -8,13 +8,15 @@ source [file join [file dirname [info script]] row.tcl]
 set band 0
 set base 0.0
 set rows_left 13.5
-proc band_tracks {number nets} {
-    global tracks base band
+# nets with no overlap may share a track, in one entry
+proc band_tracks {number entries} {
+    global tracks base band shared
     set band $number
     set y [expr {$base - 1.2}]
-    foreach {net width} $nets {
+    foreach {nets width} $entries {
         set y [expr {$y - $width / 2.0}]
-        set tracks($number,$net) [list $y $width]
+        foreach net $nets {set tracks($number,$net) [list $y $width]}
+        if {[llength $nets] > 1} {lappend shared [list $number $nets]}
         set y [expr {$y - $width / 2.0 - 0.3}]
     }
     return $y
@@ -119,9 +121,9 @@ set n_lvt sky130_fd_pr__nfet_01v8_lvt
 
 # band 1, p bias and n mirror; tracks: signals by the devices, supplies as a shield, the clocks last
 set bottom [band_tracks 1 {
-    P 0.28 mirror_in 0.28 cascode_p 0.28 cascode_n 0.28 mirror_in_foot 0.28 mirror_out_foot 0.28
-    mirror_first 0.28 mirror_second 0.28 mirror_first_bottom 0.28 mirror_second_bottom 0.28
-    vcn_bottom 0.28 vcp_top 0.28 VDD 1.2 VSS 1.2 ENABLE 0.28 ENABLE_B 0.28 BIAS_MULT_P 0.28
+    P 0.28 mirror_in 0.28 {cascode_p mirror_in_foot} 0.28 cascode_n 0.28
+    {BIAS_MULT_P mirror_out_foot} 0.28 {vcn_bottom mirror_first} 0.28 {vcp_top mirror_second} 0.28
+    {ENABLE mirror_first_bottom} 0.28 {ENABLE_B mirror_second_bottom} 0.28 VDD 1.2 VSS 1.2
     MB 0.28 M 0.28
 }]
 # p bias: mirror reference, feed, cascode reference, clamps
@@ -181,9 +183,9 @@ set right [expr {max($right, $x)}]
 # band 3, load and copy cascodes, loads and copies
 set base [expr {$bottom - 9.5}]
 set bottom [band_tracks 3 {
-    copy_tap 0.28 copy_vmid 0.28 load_tap 0.28 load_vmid 0.28 cascode_p 0.28 load_tap_mid 0.28
-    copy_tap_mid 0.28 copy_vmid_mid 0.28 load_vmid_mid 0.28 load_tap_top 0.28 copy_tap_top 0.28
-    copy_vmid_top 0.28 load_vmid_top 0.28 VDD 1.2
+    {copy_tap copy_tap_top} 0.28 {copy_vmid copy_vmid_top} 0.28 load_tap 0.28 load_vmid 0.28
+    {cascode_p load_tap_top} 0.28 load_tap_mid 0.28 copy_tap_mid 0.28 copy_vmid_mid 0.28
+    load_vmid_mid 0.28 load_vmid_top 0.28 VDD 1.2
 }]
 set x $rows_left
 set x [body_tap tap_cascode_0 n $x 8 VDD]
@@ -210,9 +212,9 @@ set right [expr {max($right, $x)}]
 # band 4, the deep n-well, and beside it the n tails under the resistors
 set base [expr {$bottom - 43.0}]
 set bottom [band_tracks 4 {
-    TAP 0.28 VMID 0.28 drain_tap 0.28 drain_vmid 0.28 source_tap 0.28 source_vmid 0.28 quad_a 0.28
-    quad_b 0.28 load_tap 0.28 load_vmid 0.28 cascode_p 0.28 VDD 1.2 VSS 1.2 ENABLE_B 0.28
-    BIAS_MULT_N 0.28 MB 0.28 M 0.28
+    TAP 0.28 VMID 0.28 {load_tap drain_tap} 0.28 {load_vmid drain_vmid} 0.28
+    {quad_a source_tap} 0.28 {quad_b source_vmid} 0.28 cascode_p 0.28 VDD 1.2 VSS 1.2
+    ENABLE_B 0.28 BIAS_MULT_N 0.28 MB 0.28 M 0.28
 }]
 # deep n-well with one p-well island a body net, nwell strips between them
 set well_left [expr {$rows_left + 3.0}]
@@ -524,6 +526,16 @@ foreach net [lsort [array names bands]] {
 }
 puts "columns left to $left, clocks to $clock_x"
 
+# a shared track keeps its nets 2 um apart
+foreach item $shared {
+    lassign $item number nets
+    set ends {}
+    foreach net $nets {lappend ends $spans($number,$net)}
+    set ends [lsort -real -index 0 $ends]
+    for {set index 1} {$index < [llength $ends]} {incr index} {
+        if {[lindex $ends $index 0] - [lindex $ends $index-1 1] < 2.0} {error "track of $nets overlaps"}
+    }
+}
 draw_tracks
 foreach {net number} {VDD 1 VSS 1 VMID 4 TAP 4 P 1 M 1 MB 1 BIAS_MULT_N 4 BIAS_MULT_P 1 ENABLE 1 ENABLE_B 1} {
     port_label $number $net
