@@ -134,7 +134,7 @@ set x [body_tap tap_bias_p_1 n $x 8 VDD]
 set x [device bias_cascode_p $p 8 0.5 $x]
 set x [array_row clamp_p $p 0.42 0.5 {off_bias_p off_cascode_p} $x]
 set x [body_tap tap_bias_p_2 n $x 8 VDD]
-rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 10.6}]
+rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 8.8}]
 
 # n mirror: cascode reference, mirror cascodes, swap, mirror halves
 set x [expr {$x + 2.5}]
@@ -177,7 +177,7 @@ set x [body_tap tap_main_4 n $x 8 VDD]
 # chopper 1's pfets mirrored about the axis, tap side left
 set x [array_row chop_p $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
 set x [body_tap tap_main_5 n $x 8 VDD]
-rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 10.6}]
+rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 8.8}]
 set right [expr {max($right, $x)}]
 
 # band 3, load and copy cascodes, loads and copies
@@ -206,7 +206,7 @@ for {set group 0} {$group < 4} {incr group} {
     set x [array_row load_$group $p 8 0.15 $names $x 8]
     set x [body_tap tap_load_$group n $x 8 VDD]
 }
-rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 10.6}]
+rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 8.8}]
 set right [expr {max($right, $x)}]
 
 # band 4, the deep n-well, and beside it the n tails under the resistors
