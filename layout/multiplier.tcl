@@ -7,17 +7,17 @@ source [file join [file dirname [info script]] row.tcl]
 # several bands joins its tracks with a metal3 column, M and MB at the right edge, the rest at the left
 set band 0
 set base 0.0
-set rows_left 13.5
+set rows_left 12.0
 # nets with no overlap may share a track, in one entry
 proc band_tracks {number entries} {
     global tracks base band shared
     set band $number
-    set y [expr {$base - 1.2}]
+    set y [expr {$base - 0.6}]
     foreach {nets width} $entries {
         set y [expr {$y - $width / 2.0}]
         foreach net $nets {set tracks($number,$net) [list $y $width]}
         if {[llength $nets] > 1} {lappend shared [list $number $nets]}
-        set y [expr {$y - $width / 2.0 - 0.3}]
+        set y [expr {$y - $width / 2.0 - 0.2}]
     }
     return $y
 }
@@ -153,7 +153,7 @@ set x [body_tap tap_mirror_4 p [expr {$x + 0.5}] 8 VSS]
 set right $x
 
 # band 2, long lvt cascodes, chopper 2, load clamps, chopper 1's pfets
-set base [expr {$bottom - 9.5}]
+set base [expr {$bottom - 8.8}]
 set bottom [band_tracks 2 {
     P 0.28 mirror_in 0.28 sink_foot 0.28 source_foot 0.28 copy_tap 0.28 copy_vmid 0.28
     cascode_p 0.28 load_tap 0.28 load_vmid 0.28 quad_a 0.28 quad_b 0.28 VDD 1.2 ENABLE 0.28
@@ -181,7 +181,7 @@ rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [exp
 set right [expr {max($right, $x)}]
 
 # band 3, load and copy cascodes, loads and copies
-set base [expr {$bottom - 9.5}]
+set base [expr {$bottom - 8.8}]
 set bottom [band_tracks 3 {
     {copy_tap copy_tap_top} 0.28 {copy_vmid copy_vmid_top} 0.28 load_tap 0.28 load_vmid 0.28
     {cascode_p load_tap_top} 0.28 load_tap_mid 0.28 copy_tap_mid 0.28 copy_vmid_mid 0.28
@@ -210,11 +210,11 @@ rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [exp
 set right [expr {max($right, $x)}]
 
 # band 4, the deep n-well, and beside it the n tails under the resistors
-set base [expr {$bottom - 43.0}]
+set base [expr {$bottom - 41.5}]
 set bottom [band_tracks 4 {
-    TAP 0.28 VMID 0.28 {load_tap drain_tap} 0.28 {load_vmid drain_vmid} 0.28
+    {TAP BIAS_MULT_N} 0.28 VMID 0.28 {load_tap drain_tap} 0.28 {load_vmid drain_vmid} 0.28
     {quad_a source_tap} 0.28 {quad_b source_vmid} 0.28 cascode_p 0.28 VDD 1.2 VSS 1.2
-    ENABLE_B 0.28 BIAS_MULT_N 0.28 MB 0.28 M 0.28
+    ENABLE_B 0.28 MB 0.28 M 0.28
 }]
 # deep n-well with one p-well island a body net, nwell strips between them
 set well_left [expr {$rows_left + 3.0}]
@@ -255,9 +255,9 @@ sky130::subconn_guard_draw
 body_tap ring_left p $ring_left 20 VSS
 body_tap ring_right p $ring_right 20 VSS
 
-# the units' lowest metal 1.5 um over the tails
+# the units' lowest metal 0.86 um over the tails' gate contacts
 set resistor_x [expr {$ring_right + 3.0}]
-set resistor_top [expr {$base + 42.0}]
+set resistor_top [expr {$base + 40.5}]
 
 # n tails: the reference between the two tails, interleaved
 set x [expr {$ring_right + 2.0}]
@@ -500,8 +500,8 @@ foreach {net} {load_tap_top copy_tap_top copy_vmid_top load_vmid_top} {
 string_of 0.35 30.2 {source_vmid rdeg_a rdeg_b source_tap}
 
 # a column for each net in more than one band
-set left 1.0
-set clock_x [expr {$right + 1.5}]
+set left 0.8
+set clock_x [expr {$right + 1.0}]
 foreach key [lsort [array names spans]] {
     lassign [split $key ,] number net
     lappend bands($net) $number
@@ -510,10 +510,10 @@ foreach net [lsort [array names bands]] {
     if {[llength $bands($net)] < 2} continue
     if {$net in {M MB}} {
         set column_x $clock_x
-        set clock_x [expr {$clock_x + 0.8}]
+        set clock_x [expr {$clock_x + 0.7}]
     } else {
         set column_x $left
-        set left [expr {$left + 0.8}]
+        set left [expr {$left + 0.7}]
     }
     set ys {}
     foreach band $bands($net) {
