@@ -17,11 +17,13 @@ proc band_tracks {number entries} {
         set y [expr {$y - $width / 2.0}]
         foreach net $nets {set tracks($number,$net) [list $y $width]}
         if {[llength $nets] > 1} {lappend shared [list $number $nets]}
+        # 0.2 um apart; the supplies, not the spacing, keep the clocks off the signals
         set y [expr {$y - $width / 2.0 - 0.2}]
     }
     return $y
 }
 
+# row.tcl's procedures again, each band with its own base and tracks
 proc track_y {net} {
     global tracks band
     return [lindex $tracks($band,$net) 0]
