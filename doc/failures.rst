@@ -474,3 +474,11 @@ VMID feeding 54 nA in power-down through the offset DAC (powerdown, fast_hot, co
    P (gate OFFSk_B, which falls with VDDL) both conducted in power-down, so VMID fed P and VOUT's
    clamp through R3. The bits now reach P through one transmission gate on ENABLE and ENABLE_B,
    which opens in power-down: 0.338 nA.
+
+TIA swing of 0.39363 V at the crossing fast_passives_high (make crossings-run on commit 591ec59)
+   The TIA's output swings across the whole string, 97 units, at 30 uA, and the hot, fast, high
+   sheet crossing put it 3.6% above the 0.38 V that the back end's drawing was to keep. The
+   string's units are 0.56 um long, 5.1% less resistance, and R3, Ra and the Vp divider's units
+   32.1 um, 5.4% more, so the gain holds and the intercept's ratios do not move: 0.37463 V there
+   (signoff sim of crossings' function at fast_passives_high on this change). The integrator's tau
+   is 5.4% longer, and the benches' estimate of it follows.

@@ -55,8 +55,8 @@ proc draw {cell type parameters} {
     sky130::${type}_draw [dict merge [sky130::${type}_defaults] $parameters]
 }
 
-# one row of 35 slots, 5.73 x 0.66 um units (the generator snaps 0.655 to 0.66), their own substrate ring
-draw gain_ladder_row sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.66 nx 35}
+# one row of 35 slots, 5.73 x 0.56 um units, their own substrate ring
+draw gain_ladder_row sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.56 nx 35}
 draw gain_ladder_cap sky130_fd_pr__cap_mim_m3_1 {w 24 l 24.1}
 # gates contacted on the far side from the other device of the pair, so the strips join straight
 draw gain_ladder_nfet sky130_fd_pr__nfet_01v8_lvt {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1}

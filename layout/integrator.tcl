@@ -135,21 +135,23 @@ wire nor_n2 VSS ENABLE_B hold_close
 
 # resistor units, 0.35 um wide at a 0.83 um pitch in the generator's row and ring
 set unit_pitch 0.83
-set head_inner 15.145
-set head_outer 17.25
-set resistor_y 18.3
+set unit_length 32.1
+set half_length [expr {$unit_length / 2.0}]
+set head_inner [expr {$half_length - 0.055}]
+set head_outer [expr {$half_length + 2.05}]
+set resistor_y [expr {$half_length + 3.1}]
 proc unit_x {row index} {
     global rows unit_pitch
     lassign $rows($row) centre count
     expr {$centre + ($index - ($count - 1) / 2.0) * $unit_pitch}
 }
 proc resistor_row {row count x} {
-    global rows cell resistor_y unit_pitch
+    global rows cell resistor_y unit_pitch unit_length half_length
     set name integrator_$row
     load $name
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-        [list w 0.35 l 30.4 nx $count]]
+        [list w 0.35 l $unit_length nx $count]]
     load $cell
     set half [expr {($count - 1) / 2.0 * $unit_pitch + 0.825}]
     set centre [expr {$x + $half}]
@@ -158,10 +160,10 @@ proc resistor_row {row count x} {
     set rows($row) [list $centre $count]
     # ring to VSS along its left side
     set ring [expr {$centre - $half + 0.085}]
-    for {set y [expr {$resistor_y - 16.0}]} {$y < $resistor_y + 16.0} {set y [expr {$y + 0.6}]} {
+    for {set y [expr {$resistor_y - $half_length - 0.8}]} {$y < $resistor_y + $half_length + 0.8} {set y [expr {$y + 0.6}]} {
         rect mcon [expr {$ring - 0.085}] $y [expr {$ring + 0.085}] [expr {$y + 0.17}]
     }
-    rect m1 [expr {$ring - 0.115}] [track_y VSS] [expr {$ring + 0.115}] [expr {$resistor_y + 16.2}]
+    rect m1 [expr {$ring - 0.115}] [track_y VSS] [expr {$ring + 0.115}] [expr {$resistor_y + $half_length + 1.0}]
     via1 $ring [track_y VSS]
     use VSS $ring
     return [expr {$centre + $half + 1.0}]
@@ -182,8 +184,8 @@ proc join_heads {row first second end} {
 }
 # bottom heads further apart joined on metal2 at the chain's own level
 proc jump_heads {row first second level} {
-    global resistor_y
-    set y [expr {$resistor_y - ($level ? 16.85 : 15.55)}]
+    global resistor_y half_length
+    set y [expr {$resistor_y - $half_length - ($level ? 1.65 : 0.35)}]
     set x1 [unit_x $row $first]
     set x2 [unit_x $row $second]
     via1 $x1 $y
@@ -200,10 +202,10 @@ proc drop_bottom {row index net} {
 }
 # top head down on metal2 over its own unit, then on metal1 below the row
 proc drop_top {row index net} {
-    global resistor_y
+    global resistor_y half_length
     set x [unit_x $row $index]
     lassign [head_y top] y1 y2
-    set low [expr {$resistor_y - 17.75}]
+    set low [expr {$resistor_y - $half_length - 2.55}]
     via1 $x [expr {($y1 + $y2) / 2}]
     rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {($y1 + $y2) / 2}]
     via1 $x $low

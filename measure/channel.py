@@ -27,8 +27,8 @@ SETTLING_LAG = 40e-6
 
 
 def integrator_tau():
-    """R3 C2 of the corner, 60 us, or 76 us with high sheet resistance and capacitance."""
-    return 76e-6 if os.environ.get("SIGNOFF_RES") == "high" else 60e-6
+    """R3 C2 of the corner, 63 us, or 80 us with high sheet resistance and capacitance."""
+    return 80e-6 if os.environ.get("SIGNOFF_RES") == "high" else 63e-6
 
 # P starts at the op-amp reference, 5/9 VMID, until captures show where it settles. A start that
 # ignores the integrator's offset, or P's ripple, which grows with the current, moves VOUT by the

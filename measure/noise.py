@@ -7,7 +7,8 @@ import numpy as np
 from measure.data import read_columns, run_folder
 
 REFERENCE = 100e3
-BANDWIDTH = 1 / (4 * 60e-6)
+# the integrator's noise bandwidth, 1/(4 R3 C2) at typical
+BANDWIDTH = 1 / (4 * 63e-6)
 CURRENT = 20e-6
 GAIN = 40e3
 HARMONICS = (1, 3, 5, 7, 9)

@@ -1,104 +1,104 @@
 .subckt gain_ladder VDD VSS S OUT TAP GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 GAIN0_B GAIN1_B GAIN2_B GAIN3_B GAIN4_B
 
-* string of 97 equal units, 110.2 ohm each at typical; tap k sits 65 + k units above S
-* so code 12 (77 units) is 8.49 kohm and a step is one unit
-xunit0 S string1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66 $ one head and a short body, 110 ohm; the generator draws 0.66 um, not 0.655
-xunit1 string1 string2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit2 string2 string3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit3 string3 string4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit4 string4 string5 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit5 string5 string6 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit6 string6 string7 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit7 string7 string8 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit8 string8 string9 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit9 string9 string10 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit10 string10 string11 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit11 string11 string12 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit12 string12 string13 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit13 string13 string14 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit14 string14 string15 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit15 string15 string16 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit16 string16 string17 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit17 string17 string18 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit18 string18 string19 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit19 string19 string20 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit20 string20 string21 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit21 string21 string22 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit22 string22 string23 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit23 string23 string24 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit24 string24 string25 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit25 string25 string26 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit26 string26 string27 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit27 string27 string28 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit28 string28 string29 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit29 string29 string30 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit30 string30 string31 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit31 string31 string32 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit32 string32 string33 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit33 string33 string34 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit34 string34 string35 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit35 string35 string36 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit36 string36 string37 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit37 string37 string38 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit38 string38 string39 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit39 string39 string40 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit40 string40 string41 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit41 string41 string42 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit42 string42 string43 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit43 string43 string44 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit44 string44 string45 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit45 string45 string46 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit46 string46 string47 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit47 string47 string48 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit48 string48 string49 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit49 string49 string50 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit50 string50 string51 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit51 string51 string52 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit52 string52 string53 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit53 string53 string54 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit54 string54 string55 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit55 string55 string56 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit56 string56 string57 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit57 string57 string58 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit58 string58 string59 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit59 string59 string60 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit60 string60 string61 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit61 string61 string62 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit62 string62 string63 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit63 string63 string64 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit64 string64 tap0 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit65 tap0 tap1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit66 tap1 tap2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit67 tap2 tap3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit68 tap3 tap4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit69 tap4 tap5 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit70 tap5 tap6 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit71 tap6 tap7 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit72 tap7 tap8 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit73 tap8 tap9 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit74 tap9 tap10 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit75 tap10 tap11 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit76 tap11 tap12 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit77 tap12 tap13 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit78 tap13 tap14 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit79 tap14 tap15 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit80 tap15 tap16 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit81 tap16 tap17 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit82 tap17 tap18 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit83 tap18 tap19 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit84 tap19 tap20 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit85 tap20 tap21 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit86 tap21 tap22 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit87 tap22 tap23 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit88 tap23 tap24 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit89 tap24 tap25 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit90 tap25 tap26 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit91 tap26 tap27 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit92 tap27 tap28 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit93 tap28 tap29 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit94 tap29 tap30 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit95 tap30 tap31 VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-xunit96 tap31 OUT VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
+* string of 97 equal units, 104.5 ohm each at typical; tap k sits 65 + k units above S
+* so code 12 (77 units) is 8.04 kohm and a step is one unit
+xunit0 S string1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56 $ one head and a short body; 0.56 um keeps the tia within 0.38 v at 30 ua at every crossing
+xunit1 string1 string2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit2 string2 string3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit3 string3 string4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit4 string4 string5 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit5 string5 string6 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit6 string6 string7 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit7 string7 string8 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit8 string8 string9 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit9 string9 string10 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit10 string10 string11 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit11 string11 string12 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit12 string12 string13 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit13 string13 string14 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit14 string14 string15 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit15 string15 string16 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit16 string16 string17 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit17 string17 string18 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit18 string18 string19 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit19 string19 string20 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit20 string20 string21 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit21 string21 string22 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit22 string22 string23 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit23 string23 string24 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit24 string24 string25 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit25 string25 string26 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit26 string26 string27 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit27 string27 string28 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit28 string28 string29 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit29 string29 string30 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit30 string30 string31 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit31 string31 string32 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit32 string32 string33 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit33 string33 string34 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit34 string34 string35 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit35 string35 string36 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit36 string36 string37 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit37 string37 string38 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit38 string38 string39 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit39 string39 string40 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit40 string40 string41 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit41 string41 string42 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit42 string42 string43 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit43 string43 string44 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit44 string44 string45 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit45 string45 string46 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit46 string46 string47 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit47 string47 string48 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit48 string48 string49 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit49 string49 string50 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit50 string50 string51 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit51 string51 string52 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit52 string52 string53 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit53 string53 string54 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit54 string54 string55 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit55 string55 string56 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit56 string56 string57 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit57 string57 string58 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit58 string58 string59 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit59 string59 string60 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit60 string60 string61 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit61 string61 string62 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit62 string62 string63 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit63 string63 string64 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit64 string64 tap0 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit65 tap0 tap1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit66 tap1 tap2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit67 tap2 tap3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit68 tap3 tap4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit69 tap4 tap5 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit70 tap5 tap6 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit71 tap6 tap7 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit72 tap7 tap8 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit73 tap8 tap9 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit74 tap9 tap10 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit75 tap10 tap11 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit76 tap11 tap12 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit77 tap12 tap13 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit78 tap13 tap14 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit79 tap14 tap15 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit80 tap15 tap16 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit81 tap16 tap17 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit82 tap17 tap18 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit83 tap18 tap19 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit84 tap19 tap20 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit85 tap20 tap21 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit86 tap21 tap22 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit87 tap22 tap23 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit88 tap23 tap24 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit89 tap24 tap25 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit90 tap25 tap26 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit91 tap26 tap27 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit92 tap27 tap28 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit93 tap28 tap29 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit94 tap29 tap30 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit95 tap30 tap31 VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
+xunit96 tap31 OUT VSS sky130_fd_pr__res_high_po w=5.73 l=0.56
 
 * feedback capacitor, 9.37 pf across the string for tau 100 ns
 xcf0 S OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24.1 $ 1.17 pf unit

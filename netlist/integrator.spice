@@ -20,53 +20,55 @@ xrc first miller VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; zero near the outpu
 xcc miller VOUT sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 m=5 mf=5 ; 8.16 pF, as two 45 um plates were
 
 * intercept reference, vp = 5/9 vmid
-xrvp_top1 VMID rvp_top_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4 ; nine equal units
-xrvp_top2 rvp_top_1 rvp_top_2 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xrvp_top3 rvp_top_2 rvp_top_3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xrvp_top4 rvp_top_3 vp VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xrvp_bottom1 vp rvp_bottom_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xrvp_bottom2 rvp_bottom_1 rvp_bottom_2 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xrvp_bottom3 rvp_bottom_2 rvp_bottom_3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xrvp_bottom4 rvp_bottom_3 rvp_bottom_4 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xrvp_bottom5 rvp_bottom_4 rvp_foot VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
+xrvp_top1 VMID rvp_top_1 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1 ; nine equal units
+xrvp_top2 rvp_top_1 rvp_top_2 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xrvp_top3 rvp_top_2 rvp_top_3 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xrvp_top4 rvp_top_3 vp VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xrvp_bottom1 vp rvp_bottom_1 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xrvp_bottom2 rvp_bottom_1 rvp_bottom_2 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xrvp_bottom3 rvp_bottom_2 rvp_bottom_3 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xrvp_bottom4 rvp_bottom_3 rvp_bottom_4 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xrvp_bottom5 rvp_bottom_4 rvp_foot VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
 * a switch's on resistance moves the intercept: 200 ohm at the foot and in ra gave 0.7 mV, 18 nA
 * at the input, so each is ten units, about 20 ohm
 xrvp_switch rvp_foot ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 ; opens in power-down
 xcvp vp VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 m=6 mf=6 ; filter, 10 pF
 
 * feedback, r3 = ra = 16 units
-xr3_1 FB r3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4 ; 500k
-xr3_2 r3_1 r3_2 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_3 r3_2 r3_3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_4 r3_3 r3_4 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_5 r3_4 r3_5 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_6 r3_5 r3_6 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_7 r3_6 r3_7 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_8 r3_7 r3_8 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_9 r3_8 r3_9 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_10 r3_9 r3_10 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_11 r3_10 r3_11 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_12 r3_11 r3_12 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_13 r3_12 r3_13 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_14 r3_13 r3_14 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_15 r3_14 r3_15 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xr3_16 r3_15 P VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_1 VMID ra_1 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4 ; same units as r3, so v(0) = vmid/9
-xra_2 ra_1 ra_2 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_3 ra_2 ra_3 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_4 ra_3 ra_4 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_5 ra_4 ra_5 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_6 ra_5 ra_6 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_7 ra_6 ra_7 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_8 ra_7 ra_8 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_9 ra_8 ra_9 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_10 ra_9 ra_10 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_11 ra_10 ra_11 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_12 ra_11 ra_12 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_13 ra_12 ra_13 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_14 ra_13 ra_14 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_15 ra_14 ra_15 VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
-xra_16 ra_15 ra_switch VSS sky130_fd_pr__res_high_po w=0.35 l=30.4
+* 525 kohm, 5.4% above the first cut's, as the ladder's units are 5.1% below theirs: the gain
+* stays and the tia swings 5% less
+xr3_1 FB r3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1 ; 525k
+xr3_2 r3_1 r3_2 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_3 r3_2 r3_3 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_4 r3_3 r3_4 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_5 r3_4 r3_5 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_6 r3_5 r3_6 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_7 r3_6 r3_7 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_8 r3_7 r3_8 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_9 r3_8 r3_9 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_10 r3_9 r3_10 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_11 r3_10 r3_11 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_12 r3_11 r3_12 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_13 r3_12 r3_13 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_14 r3_13 r3_14 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_15 r3_14 r3_15 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xr3_16 r3_15 P VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_1 VMID ra_1 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1 ; same units as r3, so v(0) = vmid/9
+xra_2 ra_1 ra_2 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_3 ra_2 ra_3 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_4 ra_3 ra_4 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_5 ra_4 ra_5 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_6 ra_5 ra_6 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_7 ra_6 ra_7 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_8 ra_7 ra_8 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_9 ra_8 ra_9 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_10 ra_9 ra_10 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_11 ra_10 ra_11 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_12 ra_11 ra_12 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_13 ra_12 ra_13 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_14 ra_13 ra_14 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_15 ra_14 ra_15 VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
+xra_16 ra_15 ra_switch VSS sky130_fd_pr__res_high_po w=0.35 l=32.1
 xra_switch ra_switch ENABLE P VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 ; opens in power-down, at p for overdrive
 xrz FB zero VSS sky130_fd_pr__res_high_po w=5.73 l=13.35 ; 830 ohm, rz c2 = 100 ns against the tia pole
 xc2 P zero sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 m=72 mf=72 ; 120.7 pF, bottom plate on the low-impedance side

@@ -102,9 +102,9 @@ def test_hold_takes_the_start_error_down_to_the_tolerance(monkeypatch):
     from trim import transfer
     monkeypatch.setenv("SIGNOFF_RES", "typical")
     error = SETTLING_TOLERANCE * np.exp(4)
-    assert transfer.hold_for(0.1, (0.0, error)) == pytest.approx(4 * 60e-6)
+    assert transfer.hold_for(0.1, (0.0, error)) == pytest.approx(4 * 63e-6)
     monkeypatch.setenv("SIGNOFF_RES", "high")
-    assert transfer.hold_for(0.1, (0.0, error)) == pytest.approx(4 * 76e-6)
+    assert transfer.hold_for(0.1, (0.0, error)) == pytest.approx(4 * 80e-6)
     assert transfer.hold_for(0.1, (0.0, SETTLING_TOLERANCE)) == transfer.SHORTEST_HOLD
 
 

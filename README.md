@@ -176,7 +176,7 @@ signoff/pending, which the test command prints.
 | `make demo` | runs the function bench at the typical corner and prints the channel's transfer (VOUT at 5, 20 and 30 uA, gain, intercept, active power, TIA swing, ripple) |
 | `make flow` | runs the wake sequencer through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate, into build/flow, whose reports the logic_flow bench reads |
 | `make logic` | maps rtl/sequencer.sv on the kit's cells with Yosys and writes the gate-level SPICE that the macro benches run, build/logic/sequencer.spice |
-| `make layout` | builds build/layout/BLOCK.gds of the five drawn blocks from their scripts |
+| `make layout` | builds build/layout/BLOCK.gds of the eight drawn blocks from their scripts, and their extractions with parallel fingers merged |
 | `make pictures` | remakes the layout pictures doc/layout_BLOCK.png from the built GDS |
 | `make test` | runs the unit tests, builds the layout, the model, the logic and the flow, then `signoff run` whole on every configuration in signoff/ but crossings, then prints signoff/pending |
 | `make model` | compiles the channel's Verilog-A model, model/concorr.va, to build/model/concorr.osdi with OpenVAF |
@@ -225,13 +225,13 @@ outside CI with `make crossings-run`, as the specification runs the crossings.
 |---|---|---|
 | bias | high-swing cascode references from IBIAS, 10 uA lines to every block, EN buffers, a 40/0.5 um pfet header with 20 pF in sixteen MIM units making VDDL; drawn | 40 uA, 30 uA of it in the lines to tia_amp, multiplier and offset_dac |
 | we_buffer | PMOS-input symmetrical OTA, a 160/0.15 um pair on a 20 uA tail, with self-cascoded mirrors driving an 80/0.25 um nfet_01v8_lvt cascode from WE to D, 5 pF in four units on the cascode gate; drawn with an interdigitated pair | 48 uA |
-| ctrl_amp | two-stage Miller op-amp with a 40/1 um PMOS pair at 0.25 V on a 20 uA tail, 4/8 um NMOS loads and an NMOS sink on CE, VRE from 13 equal units filtered by 39 pF | 50 uA |
+| ctrl_amp | two-stage Miller op-amp with a 40/1 um PMOS pair at 0.25 V on a 20 uA tail, 4/8 um NMOS loads and an NMOS sink on CE, VRE from 13 equal units filtered by 39 pF in 25 um MIM units; a 5/1 um nfet on ENABLE at the divider's foot, with 20 of the 31 filter units to the foot so VRE steps to its level as the switch closes | 50 uA |
 | commutator | three transmission gates (D to S, D to VMID, and the hold bypass) in isolated wells tied to VMID; drawn, p-well on deep n-well inside a VSS ring | none |
 | tia_amp | NMOS-input folded cascode with a common-centroid lvt pair, and a folded-cascode two-stage unity-gain buffer; drawn | 135 uA |
 | gain_ladder | 97 equal res_high_po units, taps 65 + k units above S, 9.37 pF across the string, a five-level tree of transmission gates; drawn in three rows with dummies, p-well on deep n-well inside a VSS ring | none |
-| multiplier | degenerated NMOS pair at VMID and TAP, an lvt NMOS quad on M and MB; chopper 1 swaps the quad's outputs between two short degenerated PMOS loads, chopper 2 swaps the cascoded load copies back ahead of their long lvt cascodes, and the NMOS output mirror's halves swap diode and output roles on the same edges, so the loads' and the mirror's offset and flicker leave at 100 kHz | 47 uA |
-| integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF with Rz = 830 ohm, the hold switch | 46 uA |
-| offset_dac | 8 nA units of series pfet stacks from BIAS_DAC_N, steered to P or VMID, with a fixed 128 nA sink at P | 0.8 uA |
+| multiplier | degenerated NMOS pair at VMID and TAP, an lvt NMOS quad on M and MB; chopper 1 swaps the quad's outputs between two short degenerated PMOS loads, chopper 2 swaps the cascoded load copies back ahead of their long lvt cascodes, and the NMOS output mirror's halves swap diode and output roles on the same edges, so the loads' and the mirror's offset and flicker leave at 100 kHz; drawn with the pair and quad in common centroid on deep n-well islands, the choppers mirrored about the signal's axis, M and MB on the far side of a supply shield and a 1.5 um gap after each clocked switch | 47 uA |
+| integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF in 72 MIM units with Rz = 830 ohm, the hold switch driven from the VDD domain through a NAND and a NOR with ENABLE; in power-down switches of ten 10/0.5 um units open the Vp divider's foot and Ra, and VOUT is clamped low; drawn with a common-centroid pair, R3 and Ra interleaved with dummies, and C2's array over the rows with its bottom plate on the low-impedance side | 46 uA |
+| offset_dac | 8 nA units, each its own stack of two w=1.15 l=19 um pfets from BIAS_DAC_N, 2^k for bit k, steered to P or VMID by transmission gates, the bits reaching P through one gate on ENABLE, with a fixed 128 nA sink at P; drawn with the units in common centroid with dummies and equal junctions | 0.8 uA |
 | clock_gen | on VDDL: REF receiver, the pin's one load, and one buffer driving every internal copy of REF; 2.0 ns of make-before-break overlap between PHI_S and PHI_M at fast_hot and 4.3 ns at slow_cold, M and MB within 61 ps of each other (a block deck written while designing and not kept), PARK, code complements | 0.2 uA |
 | wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down; every device that is off in power-down is 0.5 um long | 0.43 nA once released, 54 nA at fast_hot, the leakage of the short threshold pfet |
 | sequencer | on VDDL, clocked by REF: rtl/sequencer.sv, mapped by Yosys on the kit's sky130_fd_sc_hd cells; a synchroniser on RESET_B whose first stage takes REF's falling edge and second its rising edge, HOLD for 30 REF cycles, READY at 75 | below 1 uA, from VDDL |
@@ -270,6 +270,6 @@ shorted.
 | flow/ | the OpenROAD flow's configuration and constraints for the sequencer |
 | measure/ | the channel's ngspice runs and the measurements of the decks: period means, lines, settling, loop gain, noise, the power-down split by block |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults' patches in tests/faults/ |
-| layout/ | one Magic script a drawn block, row.tcl with the row and track procedures that bias and we_buffer share, render.py, which draws a block's GDS as a PNG, and merge_fingers.py, which merges an extraction's parallel fingers |
+| layout/ | one Magic script a drawn block, row.tcl with the row and track procedures that the drawn blocks share, render.py, which draws a block's GDS as a PNG, and merge_fingers.py, which merges an extraction's parallel fingers |
 | doc/ | the datasheet with its tables, plots and their generator, the design review table, the design failures, the crossings, the linearity record and the layout pictures |
 | signoff/ | the sign-off configurations (concorr, crossings and one a drawn block), the benches that concorr and crossings share in signoff/channel/, the locked limits and the pending list |
