@@ -92,9 +92,13 @@ GROUPS = [
                                      "xchip.xmultiplier.xrload_*", "xchip.xmultiplier.xcopy_*",
                                      "xchip.xmultiplier.xrcopy_*"]),
     ("multiplier mirror", ["xchip.xmultiplier.xmirror_*", "xchip.xmultiplier.xrmirror_*"]),
+    # a drawn block's resistor units keep the extraction's names, since the nodes of a chain carry
+    # none to match to the schematic
+    ("multiplier resistor units, unmatched", ["xchip.xmultiplier.x[0-9]*"]),
     ("multiplier chopper 2 and cascodes", ["xchip.xmultiplier.*"]),
     ("integrator R3", ["xchip.xintegrator.xr3_*"]),
     ("integrator Ra", ["xchip.xintegrator.xra_*"]),
+    ("integrator resistor units, unmatched", ["xchip.xintegrator.x[0-9]*"]),
     ("integrator amplifier", ["xchip.xintegrator.*"]),
     ("offset DAC", ["xchip.xdac.*"]),
     ("clock generator", ["xchip.xclock.*"]),
