@@ -163,30 +163,31 @@ set bottom [band_tracks 2 {
 }]
 set x $rows_left
 set x [body_tap tap_main_0 n $x 8 VDD]
+# the switches on the load and quad nets first, beside their columns, so those tracks stay short
+# chopper 1's pfets mirrored about the axis, tap side left
+set x [array_row chop_p $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
+set x [body_tap tap_main_1 n $x 8 VDD]
+set x [array_row clamp_load $p 0.42 0.5 {off_load_tap off_load_vmid} $x]
+set x [body_tap tap_main_2 n $x 8 VDD]
+# chopper 2 mirrored about its axis, tap side left
+set x [array_row swap $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
+set x [body_tap tap_main_3 n $x 8 VDD]
 set x [expr {$x + 0.5}]
 set names {dummy_p}
 for {set index 0} {$index < 9} {incr index} {lappend names sink source source sink}
 lappend names dummy_p
 set x [array_row long_cascode $p_lvt 8 2 [lrange $names 0 18] $x 5]
-set x [body_tap tap_main_1 n [expr {$x + 0.5}] 8 VDD]
+set x [body_tap tap_main_4 n [expr {$x + 0.5}] 8 VDD]
 set x [array_row long_cascode_right $p_lvt 8 2 [lrange $names 19 end] [expr {$x + 0.5}] 5]
-set x [body_tap tap_main_2 n [expr {$x + 0.5}] 8 VDD]
-# chopper 2 mirrored about its axis, tap side left
-set x [array_row swap $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
-set x [body_tap tap_main_3 n $x 8 VDD]
-set x [array_row clamp_load $p 0.42 0.5 {off_load_tap off_load_vmid} $x]
-set x [body_tap tap_main_4 n $x 8 VDD]
-# chopper 1's pfets mirrored about the axis, tap side left
-set x [array_row chop_p $p 4 0.15 {a_tap b_tap b_vmid a_vmid} $x 0 VDD 1.5]
-set x [body_tap tap_main_5 n $x 8 VDD]
+set x [body_tap tap_main_5 n [expr {$x + 0.5}] 8 VDD]
 rect nwell [expr {$rows_left - 1.0}] [expr {$base - 0.6}] [expr {$x + 0.2}] [expr {$base + 8.8}]
 set right [expr {max($right, $x)}]
 
-# band 3, load and copy cascodes, loads and copies
+# band 3, load and copy cascodes, loads and copies; the two load tracks apart, since their coupling counts twice
 set base [expr {$bottom - 8.8}]
 set bottom [band_tracks 3 {
-    {copy_tap copy_tap_top} 0.28 {copy_vmid copy_vmid_top} 0.28 load_tap 0.28 load_vmid 0.28
-    {cascode_p load_tap_top} 0.28 load_tap_mid 0.28 copy_tap_mid 0.28 copy_vmid_mid 0.28
+    {copy_tap copy_tap_top} 0.28 load_tap 0.28 {cascode_p load_tap_top} 0.28 load_vmid 0.28
+    {copy_vmid copy_vmid_top} 0.28 load_tap_mid 0.28 copy_tap_mid 0.28 copy_vmid_mid 0.28
     load_vmid_mid 0.28 load_vmid_top 0.28 VDD 1.2
 }]
 set x $rows_left
@@ -256,6 +257,23 @@ box values [u $ring_left] [u [expr {$well_bottom - 2.2}]] [u $ring_right] [u [ex
 sky130::subconn_guard_draw
 body_tap ring_left p $ring_left 20 VSS
 body_tap ring_right p $ring_right 20 VSS
+
+# lead capacitor over the empty space above the ring, each plate down to its band 4 track in metal3
+set lead_x 60.0
+set lead_y [expr {$well_top + 9.5}]
+set unit [device_cell sky130_fd_pr__cap_mim_m3_1 5 5]
+load $cell
+box values [u $lead_x] [u $lead_y] [u $lead_x] [u $lead_y]
+getcell $unit child 0 0
+rect m3 [expr {$lead_x - 0.2}] [track_y source_tap] [expr {$lead_x + 0.2}] [expr {$lead_y - 2.6}]
+via2 $lead_x [track_y source_tap]
+use source_tap $lead_x
+set top_x [expr {$lead_x - 5.5}]
+rect m4 [expr {$top_x - 0.23}] [expr {$lead_y - 0.5}] [expr {$lead_x - 2.5}] [expr {$lead_y + 0.5}]
+via3 $top_x $lead_y
+rect m3 [expr {$top_x - 0.2}] [track_y source_vmid] [expr {$top_x + 0.2}] $lead_y
+via2 $top_x [track_y source_vmid]
+use source_vmid $top_x
 
 # the units' lowest metal 0.86 um over the tails' gate contacts
 set resistor_x [expr {$ring_right + 3.0}]
