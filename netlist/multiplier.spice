@@ -10,12 +10,12 @@ xtail_vmid source_vmid BIAS_MULT_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.
 xtail_tap source_tap BIAS_MULT_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
 
 * linear pair
+xlead source_vmid source_tap sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; its zero under the degeneration cancels most of the loads' lag
 xpair_vmid drain_vmid VMID source_vmid source_vmid sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 ; own p-well on deep n-well, body at source so reff = rdeg + 2/gm
 xpair_tap drain_tap TAP source_tap source_tap sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
 xrdeg1 source_vmid rdeg_a VSS sky130_fd_pr__res_high_po w=0.35 l=30.2 ; three equal units, reff near 102k at p gives 40 mv/ua at code 12, the copies at the loads' vsd
 xrdeg2 rdeg_a rdeg_b VSS sky130_fd_pr__res_high_po w=0.35 l=30.2
 xrdeg3 rdeg_b source_tap VSS sky130_fd_pr__res_high_po w=0.35 l=30.2
-xlead source_vmid source_tap sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; its zero under the degeneration cancels most of the loads' lag
 
 * switching quad, phase a sends the tap side to quad_a
 xquad1 quad_a M drain_tap drain_tap sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt on a p-well at its source, a few mv as a switch at slow_cold
