@@ -98,7 +98,7 @@ Wake-up and READY
    for the first 30 REF cycles: the commutator parks D on VMID through its bypass, so the inrush
    flows into VMID and never drives the TIA, and C2 is shorted so that the integrator sits at its
    reference. After the hold VOUT settles with the integrator's time constant, and READY rises at
-   the 75th REF cycle, at least 10% later than the slowest settling over the corners and cells and
+   the 75th REF cycle, after the slowest settling over the corners and cells (8.9% later in the sign-off run) and
    before 1 ms (figure 2). A leaf block on VDD, wake_reset, holds the sequencer's reset while EN is
    low and until VDDL is within a threshold of VDD, so that its counter never starts past the hold,
    and pulls READY low. Cycles are counted from the first REF rising edge after the reset is
@@ -116,7 +116,10 @@ Power-down
    pin meets gates only. wake_reset, the one block left powered, is built of 0.5 um devices
    wherever a device is off. The powerdown bench splits the supply current by block with an
    ammeter in each block's supply, in a copy of the macro's levels that it writes at run time; the
-   header's share is what it feeds VDDL, where clock_gen and the sequencer take it.
+   header's share is what it feeds VDDL, where clock_gen and the sequencer take it. VMID and VWE,
+   which the microcontroller holds up, feed no path: long nfets on ENABLE open the foot of the
+   integrator's Vp divider, Ra and ctrl_amp's VRE divider, the hold switch is driven from VDD with
+   ENABLE, the offset DAC's bits reach P through one gate on ENABLE, and VOUT is clamped low.
 
    .. include:: tables/powerdown.rst
 
@@ -128,8 +131,8 @@ then held over supply and temperature. The trim measures the period-mean VOUT at
 takes the line through the two points:
 
 1. Capture both points at the default codes, GAIN = 12 and OFFS = 16.
-2. Predict both codes from that line. The ladder tap at code k is 8.5 kohm x (0.84 + 0.013 k), so
-   the gain moves by about 1.3% a step. Each OFFS step adds 8 nA into P, which lowers VOUT by 4 mV,
+2. Predict both codes from that line. The ladder tap at code k is 8.1 kohm x (0.84 + 0.013 k), so
+   the gain moves by about 1.3% a step. Each OFFS step adds 8 nA into P, which lowers VOUT by 4.2 mV,
    0.1 uA referred to the input.
 3. Capture both points at the predicted codes. Where a code's ideal value lies more than 0.3 of a
    step from the code, capture the neighbour as well and keep the one nearer the target.

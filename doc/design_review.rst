@@ -232,7 +232,8 @@ it.
        the model row.
      - gain row and model row fail
      - Short loads 128 um wide with 25 mV of degeneration, tau_L at most 5 ns; tau_l in the
-       model's eta; Rdeg resized so that the centre code is 12 again.
+       model's eta; Rdeg resized so that the centre code is 12 again. The loads' own gates left
+       5.26 ns at fast_hot, so 53 fF across the degeneration puts a zero on their pole.
      - the model bench, which measures tau_l from the multiplier under clock_gen's M and MB against
        its static sweep at every corner and prints it with eta; model_agreement; the trim codes
        of the transfer bench; function_corners

@@ -482,3 +482,26 @@ TIA swing of 0.39363 V at the crossing fast_passives_high (make crossings-run on
    32.1 um, 5.4% more, so the gain holds and the intercept's ratios do not move: 0.37463 V there
    (signoff sim of crossings' function at fast_passives_high on this change). The integrator's tau
    is 5.4% longer, and the benches' estimate of it follows.
+
+Multiplier's area of 62,596 um2 in one row (multiplier, first drawing)
+   The first drawing was one 706 um row with its resistors under a fifth of its track band,
+   against the plan's 20,000 um2. Folded into four bands, each with its own tracks, with the
+   resistors beside the deep n-well over the tails and metal2 tracks 0.2 um apart, it is
+   19,928 um2.
+
+Loads' lag of 7.57 to 8.58 ns on the folded multiplier (model, CI run in a clean clone on commit dea9ec1)
+   In the second band chopper 1, the load clamps and chopper 2 sat far from the columns that join
+   the bands, so the load, quad and copy tracks ran about 165 um side by side; and the fold cut
+   the degeneration nodes' tracks from about 590 to 104 um, losing the 50 fF between them that had
+   acted as a lead across the degeneration in the first drawing (1.37 ns at typical there, 9.06
+   ns with that capacitance taken out, in a scratch copy of the model's multiplier run). The
+   schematic alone gave 5.26 ns at fast_hot, from the loads' and copies' own gates. The switches
+   now sit beside the columns, the load tracks apart, and a 5 um MIM of 53 fF across the
+   degeneration, in the schematic too, puts its zero on the loads' pole: 1.88, 0.07 and 3.67 ns
+   at typical, slow_cold and fast_hot (signoff sim of model on the multiplier's branch).
+
+Planted fault not applied to the drawn multiplier (CI run in a clean clone on commit dea9ec1)
+   multiplier_short_degeneration patched the schematic only, and the channel, which now simulates
+   the drawn multiplier, refused an extraction that no longer matched it, so the fault gave no
+   value instead of failing function_typical. The patch now shortens the string in the schematic
+   and in the drawing, and the fault's build remakes the layout: 56.331 mV/uA, a fail.

@@ -504,14 +504,16 @@ def noise_budget(build, run):
     for line in path.read_text().splitlines():
         if not line.startswith("budget, "):
             continue
+        # a contributor's name may hold a comma; the four fields after it hold none
         fields = line.split(", ")
-        if len(fields) != 6:
+        if len(fields) < 6:
             raise ValueError(f"{path}: unparsed budget line: {line}")
+        name = ", ".join(fields[1:-4])
         try:
-            white, flicker, share = float(fields[2]), float(fields[3]), float(fields[5])
+            white, flicker, share = float(fields[-4]), float(fields[-3]), float(fields[-1])
         except ValueError:
             raise ValueError(f"{path}: unparsed budget line: {line}") from None
-        rows.append([fields[1][0].upper() + fields[1][1:], number(white), number(flicker), fields[4], f"{share:.1f}"])
+        rows.append([name[0].upper() + name[1:], number(white), number(flicker), fields[-2], f"{share:.1f}"])
     if not rows:
         raise ValueError(f"{path} has no budget table")
     shares = sum(float(row[4]) for row in rows)

@@ -24,7 +24,7 @@ a clean clone, each installing the Python packages it uses from PyPI:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs numpy and scipy, draws the five blocks into build/layout and runs the channel at the typical corner; 79 s in a clean clone of commit c512aaf with an empty HOME and no numpy installed |
+| `make demo` | installs numpy and scipy, draws the eight blocks into build/layout and runs the channel at the typical corner; 176 s in a clean clone of commit f5af4ee with an empty HOME |
 | `bash .ci/run` | installs numpy, scipy and pytest and runs the tests, `make test` |
 
 The specification names numpy and scipy for the trim procedure: the trim and every measurement
@@ -32,137 +32,172 @@ use numpy, and the trim yield's confidence interval scipy.
 
 ## Results
 
-From signoff's spec tables of the CI run in a clean clone on commit d8a81c2, 2026-12-25, which ended
+From signoff's spec tables of the CI run in a clean clone on commit f5af4ee, 2026-12-25, which ended
 SIGNOFF PASS for every configuration; the two stretch rows missed gate nothing and stand in
-signoff/pending. The five drawn blocks (bias, we_buffer, commutator, tia_amp, gain_ladder) are
-simulated from their extracted layouts, capacitance only, and the other blocks from their
-schematics with estimated wire loads, so a channel row is partly extracted; a row whose bench holds
-drawn blocks alone is extracted. The sequencer runs as its gate-level netlist on the kit's cells. A
-row with a limit shows its worst over the corners and mismatch samples, a reported row its typical
-value. The last three rows are the project's own, with limits tighter than the specification's.
+signoff/pending. The eight drawn blocks (bias, we_buffer, commutator, tia_amp, gain_ladder,
+multiplier, integrator, offset_dac) are simulated from their extracted layouts, capacitance only,
+with parallel fingers merged; ctrl_amp, clock_gen and wake_reset from their schematics with
+estimated wire loads, as are the top's wires until the macro is drawn. The Netlist column names the
+blocks that a row's runs simulated from schematics: the benches on the readout core hold clock_gen
+and ctrl_amp, the wakeup and powerdown benches, which run the whole macro, wake_reset too, and the
+loop benches place only the blocks of their loop. The sequencer runs as its gate-level netlist on
+the kit's cells. A row with a limit shows its worst over the corners and mismatch samples, a
+reported row its typical value. The last five rows are the project's own, with limits tighter than
+the specification's or, for VMID and VWE, none in it.
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 40.203 mV/uA | typical | partly extracted | met |
-| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 34.522 mV/uA | fast_hot | partly extracted | met |
-| TIA output swing from mid-rail at 30 uA | at most 0.4 V | 0.37723 V | slow_cold | partly extracted | met |
-| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.37825 % | fast_hot | partly extracted | met |
-| Gain error after trim, mismatch runs | at most 1 % | 0.6196 % | typical sample 3 | partly extracted | met |
-| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.14457 % | fast_hot | partly extracted | met |
-| Input-referred offset after trim | at most 150 nA | 42.372 nA | slow_cold | partly extracted | met |
-| Input-referred offset after trim, mismatch runs | at most 150 nA | 64.038 nA | typical sample 5 | partly extracted | met |
-| Gain error before trim (reported) | none | 0.22204 % | typical | partly extracted | reported |
-| Input-referred offset before trim (reported) | none | 37.704 nA | typical | partly extracted | reported |
-| Gain drift at the corner's supply and temperature, trimmed (reported) | none | -0.35654 to 0 % | slow_cold, fast_hot | partly extracted | reported |
-| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA, with the hold | at most 1000 us | 655 us | slow_cold rs=500 | partly extracted | met |
-| Supply current in power-down, bench pins excluded | at most 100 nA | 1.2755 nA | fast_hot | partly extracted | met |
-| Active power, sensor current excluded | at most 2 mW | 0.66677 mW | typical | partly extracted | met |
-| Phase margin, potentiostat control loop | at least 55 deg | 61.82 deg | fast_hot cdl=40 nF rs=500 | partly extracted | met |
-| Phase margin, regulated-cascode loop | at least 55 deg | 79.87 deg | fast_hot cdl=10 nF rs=500 | partly extracted | met |
-| Phase margin, TIA loop | at least 55 deg | 64.91 deg | fast_hot cdl=10 nF rs=2000 | partly extracted | met |
-| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 68.14 deg | fast_hot | extracted | met |
-| Phase margin, integrator op-amp loop | at least 55 deg | 65.38 deg | fast_hot | schematic | met |
-| Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 7.877 nA | typical | partly extracted | missed (stretch) |
-| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.24008 % | fast_hot | model against partly extracted | met |
-| Seeds within 0.5% gain error after trim (model) | at least 95 % | 72.5 % | typical | model | missed (stretch) |
-| Self-checking logic bench around the model: failures | 0 | 0 | once | sequencer RTL in Icarus, channel model | met |
-| Outputs unknown after reset (Icarus) | 0 | 0 | once | sequencer RTL | met |
-| Routing violations of the logic (stock OpenROAD flow) | 0 | 0 | slow and fast Liberty | routed | met |
+| Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 40.347 mV/uA | typical | extracted but clock_gen, ctrl_amp | met |
+| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 45.45 mV/uA | slow_cold | extracted but clock_gen, ctrl_amp | met |
+| Largest TIA output swing from mid-rail over one reference period at 30 uA | at most 0.4 V | 0.36054 V | slow_cold | extracted but clock_gen, ctrl_amp | met |
+| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.61972 % | typical | extracted but clock_gen, ctrl_amp | met |
+| Gain error after trim, mismatch runs | at most 1 % | 0.631 % | typical sample 5 | extracted but clock_gen, ctrl_amp | met |
+| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.12906 % | fast_hot | extracted but clock_gen, ctrl_amp | met |
+| Input-referred offset after trim | at most 150 nA | 56.892 nA | fast_hot | extracted but clock_gen, ctrl_amp | met |
+| Input-referred offset after trim, mismatch runs | at most 150 nA | 61.132 nA | typical sample 8 | extracted but clock_gen, ctrl_amp | met |
+| Gain error before trim (reported) | none | 0.61972 % | typical | extracted but clock_gen, ctrl_amp | reported |
+| Input-referred offset before trim (reported) | none | 32.373 nA | typical | extracted but clock_gen, ctrl_amp | reported |
+| Gain at the corner's supply and temperature against 1.8 V, 27 C, trimmed (reported) | none | -0.32843 to 0 % | slow_cold, fast_hot | extracted but clock_gen, ctrl_amp | reported |
+| Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA | at most 1000 us | 690 us | slow_cold rs=500 | extracted but clock_gen, ctrl_amp, wake_reset | met |
+| Supply current in power-down, bench pins excluded | at most 100 nA | 1.4152 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
+| Active power, sensor current excluded | at most 2 mW | 0.66643 mW | typical | extracted but clock_gen, ctrl_amp | met |
+| Phase margin, potentiostat control loop | at least 55 deg | 61.8 deg | fast_hot cdl=40 nF rs=500 | extracted but ctrl_amp | met |
+| Phase margin, regulated-cascode loop | at least 55 deg | 79.87 deg | fast_hot cdl=10 nF rs=500 | extracted but ctrl_amp | met |
+| Phase margin, TIA loop | at least 55 deg | 64.86 deg | fast_hot cdl=10 nF rs=2000 | extracted but ctrl_amp | met |
+| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 68.11 deg | fast_hot | extracted | met |
+| Phase margin, integrator op-amp loop | at least 55 deg | 61.74 deg | fast_hot | extracted | met |
+| Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 7.806 nA | typical | extracted but clock_gen, ctrl_amp | missed (stretch) |
+| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.23877 % | fast_hot | model against transistors | met |
+| Seeds within 0.5% gain error after trim (model) | at least 95 % | 78 % | typical | model | missed (stretch) |
+| Self-checking logic bench around the model: failures | at most 0 | 0 | once | sequencer RTL in Icarus, channel model | met |
+| Outputs unknown after reset (Icarus) | at most 0 | 0 | once | sequencer RTL | met |
+| Routing violations of the logic (stock OpenROAD flow) | at most 0 | 0 | slow and fast Liberty | routed | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 4998.9 ns | slow and fast Liberty | routed | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.18778 ns | slow and fast Liberty | routed | met |
-| Supply current in power-down, within the 5 nA budget | at most 5 nA | 1.2755 nA | fast_hot | partly extracted | met |
-| VDDL's mean in power-down, REF running | at most 0.1 V | 0.059785 V | typical | partly extracted | met |
-| REF pin's mean current in power-down, over whole periods | at most 10 nA | 0.016546 nA | fast_hot | partly extracted | met |
+| Supply current in power-down, bench pins excluded, within the 5 nA budget | at most 5 nA | 1.4152 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
+| VDDL's mean in power-down, REF running | at most 0.1 V | 0.059784 V | typical | extracted but clock_gen, ctrl_amp, wake_reset | met |
+| REF pin's mean current in power-down, over whole periods | at most 10 nA | 0.17297 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
+| VMID pin's mean current in power-down, magnitude (design review, case 39) | at most 10 nA | 0.3376 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
+| VWE pin's mean current in power-down, magnitude (design review, case 39) | at most 10 nA | 0.0073172 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
 
 The wakeup bench wakes the macro twice, from a discharged VDDL and again after EN has been low for
-10 us. VDDL is at most 59.7 mV as EN first rises, which the bench requires to be below 0.1 V, and
-still at least 1.584 V after the 10 us low. HOLD falls 301 us after EN rises and READY rises at
-751.1 us at most, 15% after the slowest settling; VOUT is at most 0.1277% from final at READY, and
-the TIA swings at most 0.3798 V from mid-rail after the hold. The trim that the wakeup bench runs
-first uses the specification's default cell and is run once for both ends of rs at a corner. The
-powerdown bench splits its current by block: wake_reset draws 0.015 nA of it at fast_hot, and the
-full split is in the datasheet.
+10 us. VDDL is at most 59.7 mV as EN first rises, which the bench requires to be below 0.1 V,
+and still at least 1.561 V after the 10 us low. HOLD falls 301 us after EN rises and READY
+rises at 751.1 us at most, 8.9% after the slowest settling; VOUT is at most 0.2239% from
+final at READY, and the TIA swings at most 0.3626 V from mid-rail after the hold. The trim
+that the wakeup bench runs first uses the specification's default cell and is run once for both
+ends of rs at a corner. The powerdown bench splits its current by block: wake_reset draws
+0.015 nA of it at fast_hot, and the full split is in the datasheet. In power-down the
+VMID pin feeds 0.338 nA and the VWE pin 0.0073 nA at fast_hot, and VOUT sits at 1.8 uV.
 
-The four planted faults are each caught: multiplier_short_degeneration fails function_typical,
+The four planted faults are each caught: multiplier_short_degeneration, the same short
+degeneration in the multiplier's schematic and its drawing, fails function_typical;
 control_no_miller fails stability_control, logic_hold_short fails logic_bench, and
 commutator_no_deep_nwell fails LVS in the commutator's configuration.
 
 Each drawn block has a configuration of its own (signoff/BLOCK.toml), with zero DRC errors in the
 KLayout deck and Magic's full rules, an LVS match, and its row on the extracted netlist at every
-corner, from the same run:
+corner, from the same run. The schematic's figure beside it is the worst of `signoff sim` of the
+same bench with `--schematic` at each corner, on commit 98d0729 (bias, we_buffer and commutator on
+45ba803, the multiplier with its lead capacitor on 2eaf3d3; their netlists are those of the run);
+the area is the drawn bounding box.
 
-| Block | Row | Limit | Result | Where | Area |
-|---|---|---|---|---|---|
-| bias | start-up after EN, every line and VDDL within 1% | at most 20 us | 0.18152 us | slow_cold | 23950 um2 |
-| we_buffer | WE held at VWE, 5 and 30 uA | at most 5 mV | 1.9531 mV | slow_cold | 4822 um2 |
-| commutator | D from VMID over two periods at 30 uA | at most 100 mV | 34.889 mV | slow_cold | 645 um2 |
-| tia_amp | TIA loop margin with kit resistors and Cf, 5 and 30 uA | at least 55 deg | 65.81 deg | fast_hot | 3855 um2 |
-| gain_ladder | largest step between adjacent codes | at most 1.6 % | 1.5386 % | fast_hot | 18340 um2 |
+| Block | Row | Limit | Extracted | Schematic | Where | Area |
+|---|---|---|---|---|---|---|
+| bias | start-up after EN, every line and VDDL within 1% | at most 20 us | 0.18152 us | 0.12228 us | slow_cold | 23,950 um2 |
+| we_buffer | WE held at VWE, 5 and 30 uA | at most 5 mV | 1.9531 mV | 2.0922 mV | slow_cold | 15,341 um2 |
+| commutator | D from VMID over two periods at 30 uA | at most 100 mV | 34.889 mV | 33.148 mV | slow_cold | 645 um2 |
+| tia_amp | TIA loop margin with kit resistors and Cf, 5 and 30 uA | at least 55 deg | 65.99 deg | 67.15 deg | fast_hot | 3,855 um2 |
+| gain_ladder | largest step between adjacent codes | at most 1.6 % | 1.5387 % | 1.5387 % | slow_cold | 18,340 um2 |
+| multiplier | mean current at P over whole periods, TAP at VMID, M and MB from clock_gen, P at 0.5 V | at most 2 nA | 0.78154 nA | 0.601 nA | slow_cold | 19,928 um2 |
+| integrator | op-amp loop closed by R3, Ra, C2 and Rz | at least 55 deg | 62.07 deg | 64.14 deg | fast_hot | 94,250 um2 |
+| offset_dac | largest deviation of a code-to-code step at P from the mean step, 32 codes | at most 0.5 LSB | 0.00077912 LSB | 0.00077899 LSB | fast_hot | 7,619 um2 |
 
-The commutator's layout fault is its p-well left off the deep n-well, which the VSS substrate ring
-turns into a VMID-to-VSS short that LVS catches. The crossings of the supply, temperature and sheet
-ranges are in the document Crossings.
+The rows differ in what the drawing can move. The multiplier's offset at P and the two loop
+margins are transient and AC rows, which the drawn capacitance and coupling move: the first
+multiplier drawing had three to eight times the schematic's offset until each clocked switch got a
+gap from the next source (Design failures, section Layout). The offset DAC's step is DC, as are
+we_hold and the ladder's step: the extraction adds capacitance only, so these rows confirm the
+drawn sizes and junctions, and their matching is earned by construction (common centroid, dummies,
+equal junctions), not shown by the row; 20 mismatch samples of the DAC's schematic at typical give
+a step error of 0.033 to 0.101 LSB (signoff sim with --samples 20 on the two-device units, commit
+ffb27af of the DAC's drawing). The commutator's layout fault is its p-well left off the deep
+n-well, which the VSS substrate ring turns into a VMID-to-VSS short that LVS catches. The crossings
+of the supply, temperature and sheet ranges are in the document Crossings.
 
-### The chopped back end
+### The back end, chopped and drawn
 
 The multiplier's loads and output mirror are chopped at REF: chopper 1 swaps the quad's outputs
 between the two load branches, chopper 2 swaps the cascoded load copies back ahead of their long
 cascodes, and the mirror's halves swap diode and output roles on the same edges, so the loads' and
 the mirror's offset and flicker leave at 100 kHz. The loads are then short (8/0.15 um, 16 units)
-with 25 mV of degeneration. The figures below come from the CI run on d8a81c2 unless another run
-is named.
+with 25 mV of degeneration. The multiplier, the integrator and the offset DAC are now drawn, so the
+signal path is extracted from WE to VOUT. The left column is the CI run in a clean clone on d8a81c2,
+with the back end from schematics; the right one is the CI run in a clean clone on commit f5af4ee,
+2026-12-25, unless another run is named.
 
-| Figure | Before the chopped back end | Now |
+| Figure | Back end from schematics | Back end drawn |
 |---|---|---|
-| Input-referred noise, .noise estimate at typical | 26.78 nA (CI run on 3f2b993) | 7.877 nA, against the goal of at most 10 nA |
-| Multiplier area, device footprints x 2.13 | 110,785 um2 | 11,556 um2, against at most 20,000 um2 |
-| Macro area, drawn and estimated | 0.37 mm2 | 0.306 mm2 |
-| Gain at default codes over the corners and crossings | 34.2 to 44.8 mV/uA | 34.522 to 45.158 mV/uA at the corners, 33.852 to 43.01 mV/uA at the crossings (make crossings-run in a clean clone on 591ec59, whose function and powerdown benches are those of d8a81c2) |
-| Trimmed gain codes, typical, slow_cold, fast_hot | | 12, 3 and 24 |
-| Multiplier offset at P over 40 mismatch seeds, typical (make multiplier-offset on 543b550, the same multiplier) | 25 nA sigma budget, unchopped | 1.08 nA sigma against its 2 nA budget (25 nA at the input); 0.145, 0.602 and 0.474 nA at the corners without mismatch |
-| Ripple that the chopped offset adds at VOUT (same run) | | 10.25 mV peak to peak a sigma, against the plan's under 2 mV; the signal's own ripple at 30 uA is 138.36 mV |
-| Loads' lag tau_l and the model's eta, typical, slow_cold, fast_hot | | 4.61, 4.18 and 5.37 ns; 0.94762, 0.93307 and 0.95816 |
-| Active power at typical | 0.59893 mW | 0.66677 mW, within the 0.8 mW that the issue allowed |
-| Active current by block | | we_buffer 48 uA, ctrl_amp 50 uA, multiplier 47 uA (Blocks) |
+| Input-referred noise, .noise estimate at typical | 7.877 nA | 7.806 nA, against the goal of at most 10 nA |
+| Multiplier area | 11,556 um2, device footprints x 2.13 | 19,928 um2 drawn, against at most 20,000 um2 |
+| Macro area, drawn blocks and estimates | 0.306 mm2 | 0.251 mm2 |
+| Gain at default codes over the corners | 34.522 to 45.158 mV/uA | 34.605 to 45.45 mV/uA |
+| Gain at default codes over the crossings | 33.852 to 43.01 mV/uA (make crossings-run on 591ec59) | 33.967 to 43.261 mV/uA (make crossings-run in the same clone, which ended SIGNOFF PASS) |
+| TIA swing at 30 uA: corners, crossings, after the hold | 0.37723, 0.39363 and 0.3798 V | 0.36054, 0.37476 and 0.3626 V, against the 0.38 V kept 5% inside the limit |
+| Offset after trim: corners, mismatch samples | 42.372 and 64.038 nA | 56.892 and 61.132 nA |
+| Trimmed gain codes, typical, slow_cold, fast_hot | 12, 3 and 24 | 12, 3 and 24 |
+| Loads' lag tau_l, typical, slow_cold, fast_hot | 4.61, 4.18 and 5.37 ns | 1.88, 0.07 and 3.67 ns, against the plan's at most 5 ns |
+| The model's eta, same corners | 0.94762, 0.93307 and 0.95816 | 0.95094, 0.93715 and 0.96047 |
+| Active power at typical | 0.66677 mW | 0.66643 mW |
+| Multiplier offset at P over 40 mismatch seeds, typical, schematic block (make multiplier-offset on 543b550) | 1.08 nA sigma against its 2 nA budget (25 nA at the input) | not rerun; the drawn block's systematic offset at P is in the block table |
+| Ripple that the chopped offset adds at VOUT (same run) | 10.25 mV peak to peak a sigma, against the plan's under 2 mV | not rerun |
+
+The string's units are 5.1% shorter in resistance and R3, Ra and the Vp divider's units 5.4%
+longer than in the left column, so the gain holds and the TIA swings 5% less (Design failures,
+section Channel). The offset after trim is set by the offset DAC's step, 105 nA at the input, so
+it lies within about half a step of zero at the trim's 1.8 V and 27 C and then drifts with the
+corner: fast_hot keeps OFFS = 16 and drifts to 56.892 nA, where the left column's run
+took OFFS = 17.
 
 The noise budget by contributor, from the noise bench's log, with each part placed where the
 choppers put it:
 
 | Contributor | White, nA rms | Flicker, nA rms | Where | Share of the power |
 |---|---|---|---|---|
-| Potentiostat control amplifier | 2.868 | 2.415 | baseband and odd harmonics | 22.6 % |
-| WE cascode | 0.031 | 0.006 | baseband and odd harmonics | 0.0 % |
-| WE buffer amplifier | 3.468 | 3.378 | baseband and odd harmonics | 37.8 % |
-| Cell resistors | 1.578 | 0.000 | baseband and odd harmonics | 4.0 % |
+| Potentiostat control amplifier | 2.771 | 2.334 | baseband and odd harmonics | 21.5 % |
+| WE cascode | 0.030 | 0.006 | baseband and odd harmonics | 0.0 % |
+| WE buffer amplifier | 3.382 | 3.264 | baseband and odd harmonics | 36.3 % |
+| Cell resistors | 1.539 | 0.000 | baseband and odd harmonics | 3.9 % |
 | Commutator | 0.001 | 0.000 | baseband and odd harmonics | 0.0 % |
-| TIA amplifier | 0.380 | 0.753 | odd harmonics | 1.1 % |
-| Gain ladder | 0.223 | 0.000 | odd harmonics | 0.1 % |
-| Multiplier pair and degeneration | 0.628 | 0.434 | chopped to odd harmonics | 0.9 % |
-| Multiplier tails | 2.211 | 2.407 | chopped to odd harmonics | 17.2 % |
-| Multiplier loads and copies | 1.561 | 0.823 | chopped to odd harmonics | 5.0 % |
-| Multiplier mirror | 1.726 | 0.239 | chopped to odd harmonics and baseband | 4.9 % |
-| Multiplier chopper 2 and cascodes | 0.002 | 0.002 | baseband and chopped to odd harmonics | 0.0 % |
-| Integrator R3 | 0.142 | 0.000 | baseband | 0.0 % |
-| Integrator Ra | 0.143 | 0.000 | baseband | 0.0 % |
-| Integrator amplifier | 0.825 | 0.939 | baseband | 2.5 % |
-| Offset DAC | 0.335 | 1.441 | baseband | 3.5 % |
+| TIA amplifier | 0.391 | 0.775 | odd harmonics | 1.2 % |
+| Gain ladder | 0.226 | 0.000 | odd harmonics | 0.1 % |
+| Multiplier pair and degeneration | 0.265 | 0.447 | chopped to odd harmonics | 0.4 % |
+| Multiplier tails | 2.275 | 2.476 | chopped to odd harmonics | 18.6 % |
+| Multiplier loads and copies | 1.606 | 0.847 | chopped to odd harmonics | 5.4 % |
+| Multiplier mirror | 1.776 | 0.246 | chopped to odd harmonics and baseband | 5.3 % |
+| Multiplier resistor units, unmatched | 0.592 | 0.000 | baseband | 0.6 % |
+| Multiplier chopper 2 and cascodes | 0.003 | 0.002 | baseband and chopped to odd harmonics | 0.0 % |
+| Integrator Ra | 0.001 | 0.000 | baseband | 0.0 % |
+| Integrator resistor units, unmatched | 0.492 | 0.000 | baseband | 0.4 % |
+| Integrator amplifier | 0.697 | 0.937 | baseband | 2.2 % |
+| Offset DAC | 0.346 | 1.504 | baseband | 3.9 % |
 | Clock generator | 0.000 | 0.000 | baseband | 0.0 % |
-| Bias | 0.216 | 0.199 | every path | 0.1 % |
-| Bench pins | 0.109 | 0.000 | every path | 0.0 % |
+| Bias | 0.227 | 0.208 | every path | 0.2 % |
+| Bench pins | 0.106 | 0.000 | every path | 0.0 % |
 
-The WE buffer and the control amplifier, through the cell, lead; the multiplier's tails come next.
-The gain's spread at default codes is a little wider than before, so the ladder's range and step
-stay as they are. The TIA swings at most 0.37723 V at slow_cold, within the 0.37812 V of the CI run on
-3f2b993, and at most 0.39363 V at the crossings, 1.59% inside its limit. `make multiplier-headroom` on 591ec59 gives the TAP-side pair 80.8 mV of vds - vdsat at
-TAP = 1.26 V at slow_cold; the quad and chopper 1 are lvt switches in triode, so their vds - vdsat
-is negative by design (down to -142.7 mV) and their drops, 3.6 mV across the on quad and 10.8 mV
-across chopper 1, are what they take from the pair's headroom: the design review's "none below
-50 mV" holds for the pair. The pumped terms 4 f C_x (V_1 - V_2) at TAP = VMID are 13.93 pA for
-chopper 2, whose capacitance was measured before the copy cascodes and so is overstated, and
-7.12 pA for the mirror swap, 21 pA at P or 0.26 nA at the input; the transfer bench holds the codes
-at slow_cold and fast_hot, where the offset is 42.372 and 34.31 nA. Two figures of the plan are
-missed and stand in signoff/pending: the ripple above, and tau_l at fast_hot against the plan's
-5 ns.
+The WE buffer amplifier and the potentiostat control amplifier lead, with 36.3% and 21.5% of the
+power; the multiplier tails come next with 18.6%. The extracted multiplier's and integrator's
+resistor units carry the extraction's names, since the inner nodes of a chain carry none to match to
+the schematic, so they stand in rows of their own and are placed at baseband, which for the
+multiplier's chopped degeneration and loads is pessimistic. `make multiplier-headroom` on 591ec59,
+on the schematic block, gives the TAP-side pair 80.8 mV of vds - vdsat at TAP = 1.26 V at slow_cold;
+the quad and chopper 1 are lvt switches in triode, so their vds - vdsat is negative by design (down
+to -142.7 mV) and their drops, 3.6 mV across the on quad and 10.8 mV across chopper 1, are what they
+take from the pair's headroom: the design review's "none below 50 mV" holds for the pair. The pumped
+terms 4 f C_x (V_1 - V_2) at TAP = VMID are 13.93 pA for chopper 2, whose capacitance was measured
+before the copy cascodes and so is overstated, and 7.12 pA for the mirror swap, 21 pA at P or 0.26
+nA at the input. The loads' lag is within the plan's 5 ns with the lead capacitor; the ripple above
+stands in signoff/pending.
 
 ## Use
 
@@ -189,35 +224,41 @@ signoff/pending, which the test command prints.
 
 ## CI time
 
-The CI run in a clean clone on commit d8a81c2 took 23 minutes of wall time and 127.6 CPU-minutes
-(user and system time of everything that `.ci/run` started, which it prints last) on an 8-core
-machine of this kind, against the 150 CPU-minutes allowed; a 2-core machine, not tried, would need
-about 65 minutes of CI's 120. The machine's speed varies: the run on a94f3b1, the same benches at a
-100 ns capture step, took 176.6 CPU-minutes with every bench a fifth slower than in the run on
-591ec59 (145.5), so the captures now step at 250 ns. Each bench's minutes are the sum of its runs'
-wall times, taken from the run folders with every core busy; ngspice runs one thread, so a run's
-wall time is about its CPU time, except where a wakeup run waits for the other run's trim. Every
-time-out is at least three times the longest run.
+The CI run in a clean clone on commit f5af4ee, 2026-12-25, took 29 minutes of wall time and 149.4
+CPU-minutes (user and system time of everything that `.ci/run` started, which it prints last) on an
+8-core machine of this kind, against the 150 CPU-minutes allowed; a 2-core machine, not tried, would
+need about 77 minutes of CI's 120. The CI run on dea9ec1, the same benches before the multiplier's
+lead capacitor, took 123.4 CPU-minutes and 22 minutes, with every bench about a fifth faster: the
+machine's speed varies that much, so the budget's margin is thin. Each bench's minutes are the sum
+of its runs' wall times, taken from the run folders with every core busy; ngspice runs one thread,
+so a run's wall time is about its CPU time, except where a wakeup run waits for the other run's
+trim. Every time-out is at least three times the longest run.
 
 | Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
-| concorr | wakeup | 6 | 56.8 | 10.36 | 60 |
-| concorr | transfer | 11 | 37.6 | 5.08 | 40 |
-| concorr | model | 3 | 8.4 | 3.60 | 30 |
-| concorr | trim_yield | 1 | 6.4 | 6.37 | 40 |
-| concorr | function | 3 | 6.1 | 2.25 | 15 |
-| concorr | powerdown | 3 | 3.5 | 1.21 | 10 |
-| concorr | five loop benches | 42 | 2.2 | 0.13 | 5 |
-| concorr | noise | 1 | 0.4 | 0.36 | 5 |
+| concorr | wakeup | 6 | 63.5 | 11.48 | 60 |
+| concorr | transfer | 11 | 39.9 | 5.27 | 40 |
+| concorr | model | 3 | 11.6 | 4.06 | 30 |
+| concorr | trim_yield | 1 | 8.3 | 8.32 | 40 |
+| concorr | function | 3 | 8.3 | 2.86 | 15 |
+| concorr | powerdown | 3 | 3.7 | 1.28 | 10 |
+| concorr | five loop benches | 42 | 2.2 | 0.12 | 5 |
+| concorr | noise | 1 | 0.6 | 0.58 | 5 |
 | concorr | logic_bench, logic_reset, logic_flow | 3 | 0.01 | 0.01 | 1 |
-| five drawn blocks | their row benches | 15 | 1.2 | 0.28 | 5 |
+| eight drawn blocks | their row benches | 24 | 2.8 | 0.56 | 5 and 10 |
 
 The drawn blocks are simulated from Magic's extraction with each device's parallel fingers merged
 into one device with m and mult equal to the finger count, so the mismatch draw is scaled to the
 whole device as the schematics' mult does; layout/merge_fingers.py writes it from `make layout`,
 and each configuration checks it against the schematic. Without it the same design took 227 CPU-
-minutes (CI run on 04f4bc3), most of it on we_buffer's fingers. The crossings configuration runs
-outside CI with `make crossings-run`, as the specification runs the crossings.
+minutes (CI run on 04f4bc3), most of it on we_buffer's fingers. Before the rest of the back end was
+drawn, one transfer and one wakeup run at slow_cold were timed with the multiplier extracted
+against its schematic: 263.4 against 321.4 CPU-seconds for the transfer, whose trim took one step
+fewer, and 1433.3 against 1410.2 for both wakeup runs (`/usr/bin/time` on the first drawing, commit
+45ea9be, against a clean clone of 99a817b). The offset DAC's units are two-device stacks for the
+same reason: eleven-device stacks added 56% to a channel run (Design failures, section Channel).
+The crossings configuration runs outside CI with `make crossings-run`, as the specification runs
+the crossings.
 
 ## Blocks
 
@@ -228,9 +269,9 @@ outside CI with `make crossings-run`, as the specification runs the crossings.
 | ctrl_amp | two-stage Miller op-amp with a 40/1 um PMOS pair at 0.25 V on a 20 uA tail, 4/8 um NMOS loads and an NMOS sink on CE, VRE from 13 equal units filtered by 39 pF in 25 um MIM units; a 5/1 um nfet on ENABLE at the divider's foot, with 20 of the 31 filter units to the foot so VRE steps to its level as the switch closes | 50 uA |
 | commutator | three transmission gates (D to S, D to VMID, and the hold bypass) in isolated wells tied to VMID; drawn, p-well on deep n-well inside a VSS ring | none |
 | tia_amp | NMOS-input folded cascode with a common-centroid lvt pair, and a folded-cascode two-stage unity-gain buffer; drawn | 135 uA |
-| gain_ladder | 97 equal res_high_po units, taps 65 + k units above S, 9.37 pF across the string, a five-level tree of transmission gates; drawn in three rows with dummies, p-well on deep n-well inside a VSS ring | none |
-| multiplier | degenerated NMOS pair at VMID and TAP, an lvt NMOS quad on M and MB; chopper 1 swaps the quad's outputs between two short degenerated PMOS loads, chopper 2 swaps the cascoded load copies back ahead of their long lvt cascodes, and the NMOS output mirror's halves swap diode and output roles on the same edges, so the loads' and the mirror's offset and flicker leave at 100 kHz; drawn with the pair and quad in common centroid on deep n-well islands, the choppers mirrored about the signal's axis, M and MB on the far side of a supply shield and a 1.5 um gap after each clocked switch | 47 uA |
-| integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 499 kohm, C2 = 120.7 pF in 72 MIM units with Rz = 830 ohm, the hold switch driven from the VDD domain through a NAND and a NOR with ENABLE; in power-down switches of ten 10/0.5 um units open the Vp divider's foot and Ra, and VOUT is clamped low; drawn with a common-centroid pair, R3 and Ra interleaved with dummies, and C2's array over the rows with its bottom plate on the low-impedance side | 46 uA |
+| gain_ladder | 97 equal res_high_po units of 5.73 x 0.56 um, 104.5 ohm at typical, taps 65 + k units above S, 9.37 pF across the string, a five-level tree of transmission gates; drawn in three rows with dummies, p-well on deep n-well inside a VSS ring | none |
+| multiplier | degenerated NMOS pair at VMID and TAP, an lvt NMOS quad on M and MB; chopper 1 swaps the quad's outputs between two short degenerated PMOS loads, chopper 2 swaps the cascoded load copies back ahead of their long lvt cascodes, and the NMOS output mirror's halves swap diode and output roles on the same edges, so the loads' and the mirror's offset and flicker leave at 100 kHz; 53 fF across the degeneration puts a zero on the loads' pole; drawn in four bands with the pair and quad in common centroid on deep n-well islands, the choppers mirrored about the signal's axis, M and MB on the far side of a supply shield and a 1.5 um gap after each clocked switch | 47 uA |
+| integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 525 kohm, C2 = 120.7 pF in 72 MIM units with Rz = 830 ohm, the hold switch driven from the VDD domain through a NAND and a NOR with ENABLE; in power-down switches of ten 10/0.5 um units open the Vp divider's foot and Ra, and VOUT is clamped low; drawn with a common-centroid pair, R3 and Ra interleaved with dummies, and C2's array over the rows with its bottom plate on the low-impedance side | 46 uA |
 | offset_dac | 8 nA units, each its own stack of two w=1.15 l=19 um pfets from BIAS_DAC_N, 2^k for bit k, steered to P or VMID by transmission gates, the bits reaching P through one gate on ENABLE, with a fixed 128 nA sink at P; drawn with the units in common centroid with dummies and equal junctions | 0.8 uA |
 | clock_gen | on VDDL: REF receiver, the pin's one load, and one buffer driving every internal copy of REF; 2.0 ns of make-before-break overlap between PHI_S and PHI_M at fast_hot and 4.3 ns at slow_cold, M and MB within 61 ps of each other (a block deck written while designing and not kept), PARK, code complements | 0.2 uA |
 | wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down; every device that is off in power-down is 0.5 um long | 0.43 nA once released, 54 nA at fast_hot, the leakage of the short threshold pfet |
