@@ -223,8 +223,11 @@ Power
 
 Stability
    Each feedback loop is broken by Tian's probe at its own force and sense pins. The control,
-   cascode and TIA loops are held at both ends of rs and cdl. Figure 3 shows each loop at its least
-   margin.
+   cascode and TIA loops are held at both ends of rs and cdl. The TIA's output buffer is held twice:
+   on its own, with the TIA loop closed for DC only, and in the channel, broken only between OUT and
+   FB with the TIA loop closed through the ladder, in both REF phases at 5 and 30 uA. There the TIA
+   loop holds the buffer's loop gain below 1 at low frequency, so its margin is read at the last
+   downward unity crossing. Figure 3 shows each loop at its least margin.
 
    .. figure:: loop_gains.png
 

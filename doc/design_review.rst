@@ -6,7 +6,8 @@ calculation and no simulation. A second review of the plan added cases 14 to 17.
 drawn core and the logic plan added cases 18 to 22, the review of the first landing added cases 23
 to 27, and a review of the signed-off channel, with ammeters on every block, added cases 28 to 30.
 A reading of the plan for a chopped back end against worst cases added cases 31 to 34, and the
-review of the plan to draw the whole macro and a reading of the remaining netlists cases 35 to 44.
+review of the plan to draw the whole macro and a reading of the remaining netlists cases 35 to 44,
+and a run of the TIA's buffer in the channel case 45.
 Each row gives the failing case as found, its severity, the fix, and the test or run that covers
 it.
 
@@ -329,3 +330,9 @@ it.
      - units do not always flow as designed
      - Transmission gates for every switch to P and every dump.
      - offset_dac's step row, which prints each dump's current at every corner
+   * - 45
+     - The buffer's bench opened the TIA loop for ac, hiding the path through the ladder and S:
+       54.43 degrees in the channel at fast_hot.
+     - margin below the specification
+     - Rz from 8.1 to 10.9 kohm.
+     - stability_tia_buffer_channel

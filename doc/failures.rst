@@ -70,6 +70,19 @@ Buffer loop bench unreadable (loop_tia_buffer)
    because the TIA loop takes over. The bench closes the TIA loop for DC only, through a large
    inductor, so S floats on its own capacitance at the frequencies of interest.
 
+Buffer loop at 54.43 degrees in the channel (loop_tia_buffer_channel, fast_hot)
+   loop_tia_buffer opens the TIA loop for ac, so it left out the path from OUT through the ladder,
+   S and the op-amp back to the buffer's input, which still carries signal at the buffer's 40 MHz
+   crossing. Broken only between OUT and FB, with the TIA loop closed, the buffer had 54.43 degrees
+   at fast_hot in phase A at 5 uA, against 68.11 on its own bench (`signoff sim` on the tia_amp of
+   commit df7d985). Runs with the extraction's resistor or sink edited, made while designing and
+   not kept, gave 59.15 degrees for a sixth sink unit and, for Rz, 59.97 at 9.9 kohm, 61.99 at 10.9
+   and 63.36 at 11.8 at fast_hot, while a higher Rz lifts the crossing at slow_cold, to 74.64
+   degrees at 10.9 kohm, 67.30 at 11.8 and 52.40 at 13.7. Rz went from 8.1 to 10.9 kohm, drawn 0.35
+   um wide because at 0.69 um it reached the lower channel's risers and LVS found buffer_miller
+   shorted to them: 62.34 degrees at fast_hot and 62.67 at fast_hot_low_supply, each from `signoff
+   sim` of the drawn block.
+
 TIA settles slower than 100 ns (block transient, three corners)
    The loop's bandwidth, the 5 ns clock overlap and the tap tree add about 20 ns to R x Cf:
    119 ns at typical (eta 0.953), 152 ns at slow_cold (0.939) and 96 ns at fast_hot (0.962).

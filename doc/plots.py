@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.data import printed as printed_figures, read_columns
-from measure.loop import phase_margin, tian_loop_gain
+from measure.loop import last_crossing_margin, phase_margin, tian_loop_gain
 from measure.signal import period_mean, running_period_mean
 from trim.codes import TARGET_GAIN, TARGET_INTERCEPT
 from trim.transfer import LINEARITY_CURRENTS, TRIM_SUPPLY, TRIM_TEMPERATURE
@@ -892,22 +892,32 @@ def loop_gain(path):
     return frequency, gain
 
 
-def worst_loop(folder):
+def worst_loop(folder, margin_of=phase_margin):
     """The loop record with the least margin in a run folder, with that margin."""
     paths = sorted(Path(folder).glob("loop*.txt"))
     if not paths:
         raise FileNotFoundError(f"no loop records in {folder}")
-    margins = {path: phase_margin(*loop_gain(path)) for path in paths}
+    margins = {path: margin_of(*loop_gain(path)) for path in paths}
     path = min(margins, key=margins.get)
     return path, margins[path]
 
 
-def plot_loops(build, run, limits, path):
+def margin_reader(bench, config):
+    """The margin that a loop bench's measurement reads: at its last downward crossing where its
+    post command says --last, otherwise the worst over every crossing."""
+    posts = [entry.get("post", "") for entry in config.get("bench", []) if entry["name"] == bench]
+    if len(posts) != 1:
+        raise ValueError(f"the configuration has {len(posts)} benches named {bench}")
+    return last_crossing_margin if "--last" in posts[0].split() else phase_margin
+
+
+def plot_loops(build, run, limits, path, config=None):
     import matplotlib.pyplot as plt
 
+    config = read_config() if config is None else config
     spec_folder = Path(build) / CHANNEL / "spec"
     values = read_values(spec_folder / "values.csv")
-    loops = [spec for spec in limits["spec"] if spec["figure"].endswith(".pm_deg")]
+    loops = [spec for spec in [*limits["spec"], *project_rows(limits, config)] if spec["figure"].endswith(".pm_deg")]
     if not loops:
         raise ValueError("the limits have no phase margin row")
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True)
@@ -916,7 +926,8 @@ def plot_loops(build, run, limits, path):
         if not own:
             raise ValueError(f"values.csv has no row {spec['name']}")
         worst = min(own, key=lambda value: value.value)
-        record, margin = worst_loop(run_folder(spec_folder, bench_of(spec), worst.where))
+        record, margin = worst_loop(run_folder(spec_folder, bench_of(spec), worst.where),
+                                    margin_reader(bench_of(spec), config))
         frequency, gain = loop_gain(record)
         phase = np.unwrap(np.angle(gain))
         phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))

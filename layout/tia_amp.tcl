@@ -182,11 +182,13 @@ rect nwell -0.18 [expr {-$tallest - 0.18}] [expr {$pmos_width + 0.18}] 0.18
 
 # nulling resistor beside the output devices, outside the n-well; its top contact stays level
 # with the row whatever its length
-set rzero_length 16
+# 0.35 um wide, since at 0.69 um its value reaches the lower channel's risers
+set rzero_width 0.35
+set rzero_length 10
 set resistor_x [expr {$pmos_width + 2.5}]
 set resistor_y [expr {-1.73 - $rzero_length / 2.0}]
 set contact [expr {$rzero_length / 2.0 + 1.0}]
-generate tia_amp_rzero res_high_po_0p69 [list w 0.69 l $rzero_length guard 1 viagb 100] $row
+generate tia_amp_rzero res_high_po_0p35 [list w $rzero_width l $rzero_length guard 1 viagb 100] $row
 place tia_amp_rzero $resistor_x $resistor_y
 via1 $resistor_x [expr {$resistor_y - $contact}]
 terminal buffer_miller $resistor_x [expr {$resistor_y - $contact}] m2 p

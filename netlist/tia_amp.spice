@@ -45,7 +45,7 @@ xnbuffer_mirror_in buffer_foot_in buffer_mirror VSS VSS sky130_fd_pr__nfet_01v8 
 xpoutput OUT buffer_gate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 um for vsd 0.36 v at slow_cold, drawn as four fingers
 xnsink OUT BIAS_TIA_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 ua
 xcmiller buffer_gate buffer_miller sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrzero buffer_miller OUT VSS sky130_fd_pr__res_high_po w=0.69 l=16 $ nulling resistor, its zero ahead of the output pole: 68 deg at fast_hot, 58 at 8 um
+xrzero buffer_miller OUT VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ nulling resistor, 10.9 kohm: with the tia loop closed 62 deg at fast_hot, 54 at 8.1 kohm; at 13.7 kohm slow_cold falls to 52
 
 * power-down clamps
 xnoff_reference BIAS_TIA_N ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage

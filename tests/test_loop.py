@@ -63,3 +63,45 @@ def test_missing_and_garbled_loop_data_fail():
         loop.margin_of_file(CASES / "no_such_loop.txt")
     with pytest.raises(ValueError):
         loop.margin_of_file(CASES / "capture_garbled.txt")
+
+
+def rising_loop(margin):
+    """A loop gain below 1 at low frequency that rises above 1 and falls again with the margin given."""
+    frequency = np.logspace(0, 8, 801)
+    magnitude = np.interp(np.log10(frequency), [0, 2, 4, 6, 8], [0.2, 0.2, 5, 0.5, 0.001])
+    phase = np.interp(np.log10(frequency), [0, 2, 4, 5, 6.5, 8], [0, 60, 0, margin - 180, margin - 180, -250])
+    return frequency, magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("margin", [40, 70])
+def test_last_crossing_of_a_loop_that_starts_below_one(margin):
+    frequency, gain = rising_loop(margin)
+    assert loop.last_crossing_margin(frequency, gain) == pytest.approx(margin, abs=0.5)
+    with pytest.raises(ValueError):
+        loop.phase_margin(frequency, gain)
+
+
+def test_last_crossing_is_taken_over_an_earlier_one():
+    frequency, gain = crossing_loop(70, 40)
+    assert loop.last_crossing_margin(frequency, gain) == pytest.approx(40, abs=0.5)
+    frequency, gain = crossing_loop(40, 70)
+    assert loop.last_crossing_margin(frequency, gain) == pytest.approx(70, abs=0.5)
+
+
+def test_last_crossing_needs_a_fall_and_negative_feedback():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(ValueError):
+        loop.last_crossing_margin(frequency, np.full(frequency.size, 0.5 + 0j))
+    with pytest.raises(ValueError):
+        loop.last_crossing_margin(frequency, -1e3 / (1 + 1j * frequency))
+    with pytest.raises(ValueError):
+        loop.last_crossing_margin(frequency, 1e9 / (1 + 1j * frequency))
+
+
+def test_last_crossing_after_the_phase_turns_forward_through_180():
+    # the buffer's loop in the channel: +90 degrees below the crossing, turning forward to +234
+    frequency = np.logspace(5, 9, 401)
+    magnitude = np.interp(np.log10(frequency), [5, 7, 7.3, 7.6, 9], [0.01, 1, 4.7, 1, 0.001])
+    phase = np.interp(np.log10(frequency), [5, 7, 7.3, 7.6, 9], [90, 97, 180, 234, 280])
+    gain = magnitude * np.exp(1j * np.radians(phase))
+    assert loop.last_crossing_margin(frequency, gain) == pytest.approx(54, abs=0.5)

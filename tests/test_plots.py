@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from doc import plots
+from measure import loop
 
 HEADER = "row,where,value,unit,netlist\n"
 EXTRACTED_CELLS = "* tia_amp, extracted by Magic\n.subckt tia_amp A B\n.ends\n"
@@ -299,7 +300,7 @@ def test_crossings_missed_row_is_named(tmp_path):
     lines = plots.crossing_rows(build, "a run", config)
     assert row_cells(lines, "Largest TIA output swing from mid-rail over one reference period at 30 uA")[1:] == \
         ["0.41 V", "fast_hot_low_supply", "0.29512 V", "-2.5 %", "extracted but integrator", "missed"]
-    assert lines[-1].startswith("1 of 11 rows missed: Largest TIA output swing")
+    assert lines[-1].startswith(f"1 of {len(config['spec'])} rows missed: Largest TIA output swing")
 
 
 def without(text, prefix):
@@ -416,3 +417,11 @@ def test_a_merged_extraction_counts_as_extracted(tmp_path):
                                           "* bias\n.subckt bias A\n.ends\n"
                                           "* The cells\n.subckt multiplier A\n.ends\n")
     assert plots.netlist_of(tmp_path) == "extracted but multiplier"
+
+
+def test_each_loop_is_read_as_its_bench_reads_it():
+    config = plots.read_config()
+    assert plots.margin_reader("loop_tia_buffer_channel", config) is loop.last_crossing_margin
+    assert plots.margin_reader("loop_tia_buffer", config) is loop.phase_margin
+    with pytest.raises(ValueError):
+        plots.margin_reader("no_such_loop", config)
