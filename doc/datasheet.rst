@@ -63,10 +63,12 @@ Pins
      - 0.65 V working-electrode potential
    * - REF
      - input
-     - 100 kHz square reference, CMOS levels, edges of at most 1.5 ns; it clocks the sequencer
+     - 100 kHz square reference, CMOS levels, edges of at most 1.5 ns; it clocks the sequencer; its
+       duty cycle in use must be the one it had at trim (section Trim)
    * - EN
      - input
-     - high: active; low: power-down
+     - high: active; low: power-down. EN must be low while VDD rises. With EN high through a slow
+       supply ramp the sequencer is not reset, and READY can rise before VOUT has settled.
    * - GAIN[4:0]
      - input
      - gain code, binary; 12 is the design centre
@@ -93,20 +95,22 @@ Reading
    ripple is given in the electrical characteristics.
 
 Wake-up and READY
-   EN high starts the bias, which settles within 20 us, and the header raises VDDL. A relaxed
-   40 nF double layer then takes 16 nC to reach 0.4 V. The sequencer, clocked by REF, asserts HOLD
-   for the first 30 REF cycles: the commutator parks D on VMID through its bypass, so the inrush
-   flows into VMID and never drives the TIA, and C2 is shorted so that the integrator sits at its
-   reference. After the hold VOUT settles with the integrator's time constant, and READY rises at
-   the 75th REF cycle, after the slowest settling over the corners and cells (8.9% later in the sign-off run) and
-   before 1 ms (figure 2). A leaf block on VDD, wake_reset, holds the sequencer's reset while EN is
-   low and until VDDL is within a threshold of VDD, so that its counter never starts past the hold,
-   and pulls READY low. Cycles are counted from the first REF rising edge after the reset is
-   released while REF is high, one edge later if it is released while REF is low, since the
-   synchroniser's first stage takes REF's falling edge; REF must run through the wait, since the
-   count stops with it. Thirty cycles is the
-   shortest hold tried after which the TIA swings no further than when settled, at slow_cold with
-   rs = 2 kohm; twenty let the inrush take it past 0.4 V (Design failures, section Sequencer).
+   EN high starts the bias, which settles within 20 us, and the header raises VDDL. A relaxed 40 nF
+   double layer then takes 16 nC to reach 0.4 V. The sequencer, clocked by REF, asserts HOLD for
+   the first 30 REF cycles: the commutator parks D on VMID through its bypass, so the inrush
+   flows into VMID and never drives the TIA, and C2 is shorted so that the integrator sits at
+   its reference. After the hold VOUT settles with the integrator's time constant, and READY
+   rises at the 75th REF cycle, after the slowest settling over the corners and cells (8.9%
+   later in the sign-off run) and before 1 ms (figure 2). A leaf block on VDD, wake_reset, holds
+   the sequencer's reset while EN is low and, after EN rises, until VDDL is within a threshold
+   of VDD, so that its counter never starts past the hold, and pulls READY low. It does not
+   reset the sequencer at power-up with EN already high, since the header then keeps VDDL close
+   to VDD as VDD rises (pin EN). Cycles are counted from the first REF rising edge after the
+   reset is released while REF is high, one edge later if it is released while REF is low, since
+   the synchroniser's first stage takes REF's falling edge; REF must run through the wait, since
+   the count stops with it. Thirty cycles is the shortest hold tried after which the TIA swings
+   no further than when settled, at slow_cold with rs = 2 kohm; twenty let the inrush take it
+   past 0.4 V (Design failures, section Sequencer).
 
 Power-down
    EN low pulls every bias line to its off rail, turns the cascode gate and the ctrl_amp output
@@ -127,8 +131,10 @@ Trim
 ----
 
 The gain and the offset are trimmed once at production test, at 1.8 V and 27 C, and the codes are
-then held over supply and temperature. The trim measures the period-mean VOUT at 5 and 30 uA and
-takes the line through the two points:
+then held over supply and temperature. The commutator feeds the TIA in phase A only, so the gain is
+proportional to REF's duty cycle, and REF must keep in use the duty cycle that it had at trim: by
+that proportion, half a percentage point of duty away from 50% moves the gain by 1%. The trim
+measures the period-mean VOUT at 5 and 30 uA and takes the line through the two points:
 
 1. Capture both points at the default codes, GAIN = 12 and OFFS = 16.
 2. Predict both codes from that line. The ladder tap at code k is 8.1 kohm x (0.84 + 0.013 k), so

@@ -5,9 +5,9 @@ The plan was reviewed before design work by reading the specification and the pl
 calculation and no simulation. A second review of the plan added cases 14 to 17. A review of the
 drawn core and the logic plan added cases 18 to 22, the review of the first landing added cases 23
 to 27, and a review of the signed-off channel, with ammeters on every block, added cases 28 to 30.
-A reading of the plan for a chopped back end against worst cases added cases 31 to 34, and the
+A reading of the plan for a chopped back end against worst cases added cases 31 to 34, the
 review of the plan to draw the whole macro and a reading of the remaining netlists cases 35 to 44,
-and a run of the TIA's buffer in the channel case 45.
+a run of the TIA's buffer in the channel case 45, and a reading of the pins' documentation case 46.
 Each row gives the failing case as found, its severity, the fix, and the test or run that covers
 it.
 
@@ -336,3 +336,9 @@ it.
      - margin below the specification
      - Rz from 8.1 to 10.9 kohm.
      - stability_tia_buffer_channel
+   * - 46
+     - The documents left EN at power-up and REF's duty cycle open: with EN high through a slow
+       VDD ramp the sequencer is not reset, and the gain follows REF's duty.
+     - user misreads
+     - The datasheet's EN row and its section Trim state both.
+     - the documents; no bench

@@ -274,7 +274,7 @@ the crossings.
 | integrator | PMOS-input two-stage op-amp at Vp = 5/9 VMID, R3 = Ra = 525 kohm, C2 = 120.7 pF in 72 MIM units with Rz = 830 ohm, the hold switch driven from the VDD domain through a NAND and a NOR with ENABLE; in power-down switches of ten 10/0.5 um units open the Vp divider's foot and Ra, and VOUT is clamped low; drawn with a common-centroid pair, R3 and Ra interleaved with dummies, and C2's array over the rows with its bottom plate on the low-impedance side | 46 uA |
 | offset_dac | 8 nA units, each its own stack of two w=1.15 l=19 um pfets from BIAS_DAC_N, 2^k for bit k, steered to P or VMID by transmission gates, the bits reaching P through one gate on ENABLE, with a fixed 128 nA sink at P; drawn with the units in common centroid with dummies and equal junctions | 0.8 uA |
 | clock_gen | on VDDL: REF receiver, the pin's one load, and one buffer driving every internal copy of REF; 2.0 ns of make-before-break overlap between PHI_S and PHI_M at fast_hot and 4.3 ns at slow_cold, M and MB within 61 ps of each other (a block deck written while designing and not kept), PARK, code complements | 0.2 uA |
-| wake_reset | on VDD: holds RESET_B low while EN is low and until VDDL is within a threshold of VDD, through a slow node squared by three inverters; pulls READY low in reset and power-down; every device that is off in power-down is 0.5 um long | 0.43 nA once released, 54 nA at fast_hot, the leakage of the short threshold pfet |
+| wake_reset | on VDD: holds RESET_B low while EN is low and, after EN rises, until VDDL is within a threshold of VDD, through a slow node squared by three inverters, but not at power-up with EN already high, so EN must be low while VDD rises; pulls READY low in reset and power-down; every device that is off in power-down is 0.5 um long | 0.43 nA once released, 54 nA at fast_hot, the leakage of the short threshold pfet |
 | sequencer | on VDDL, clocked by REF: rtl/sequencer.sv, mapped by Yosys on the kit's sky130_fd_sc_hd cells; a synchroniser on RESET_B whose first stage takes REF's falling edge and second its rising edge, HOLD for 30 REF cycles, READY at 75 | below 1 uA, from VDDL |
 
 The VDD currents of the analog blocks come from the powerdown bench's ammeters in a copy with
