@@ -938,6 +938,7 @@ def plot_loops(build, run, limits, path, config=None):
     upper.set_ylabel("loop gain, dB")
     upper.legend(fontsize=6.5)
     lower.axhline(-180, color="k", linewidth=0.8)
+    lower.axhline(180, color="k", linewidth=0.8, linestyle=":")
     lower.set_ylabel("phase, deg")
     lower.set_xlabel("frequency, Hz")
     for axis in (upper, lower):

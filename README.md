@@ -32,7 +32,7 @@ use numpy, and the trim yield's confidence interval scipy.
 
 ## Results
 
-From signoff's spec tables of the CI run in a clean clone on commit f5af4ee, 2026-12-25, which ended
+From signoff's spec tables of the CI run in a clean clone on commit dbf0c8e, 2026-12-25, which ended
 SIGNOFF PASS for every configuration; the two stretch rows missed gate nothing and stand in
 signoff/pending. The eight drawn blocks (bias, we_buffer, commutator, tia_amp, gain_ladder,
 multiplier, integrator, offset_dac) are simulated from their extracted layouts, capacitance only,
@@ -42,32 +42,33 @@ blocks that a row's runs simulated from schematics: the benches on the readout c
 and ctrl_amp, the wakeup and powerdown benches, which run the whole macro, wake_reset too, and the
 loop benches place only the blocks of their loop. The sequencer runs as its gate-level netlist on
 the kit's cells. A row with a limit shows its worst over the corners and mismatch samples, a
-reported row its typical value. The last five rows are the project's own, with limits tighter than
-the specification's or, for VMID and VWE, none in it.
+reported row its typical value. The last six rows are the project's own: five with limits tighter
+than the specification's or, for VMID and VWE, none in it, and the TIA's buffer in the channel,
+which the specification's stability row asks for and no locked row holds.
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Gain from 5 and 20 uA, default codes, typical | 38 to 42 mV/uA | 40.347 mV/uA | typical | extracted but clock_gen, ctrl_amp | met |
-| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 45.45 mV/uA | slow_cold | extracted but clock_gen, ctrl_amp | met |
-| Largest TIA output swing from mid-rail over one reference period at 30 uA | at most 0.4 V | 0.36054 V | slow_cold | extracted but clock_gen, ctrl_amp | met |
-| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.61972 % | typical | extracted but clock_gen, ctrl_amp | met |
-| Gain error after trim, mismatch runs | at most 1 % | 0.631 % | typical sample 5 | extracted but clock_gen, ctrl_amp | met |
-| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.12906 % | fast_hot | extracted but clock_gen, ctrl_amp | met |
-| Input-referred offset after trim | at most 150 nA | 56.892 nA | fast_hot | extracted but clock_gen, ctrl_amp | met |
-| Input-referred offset after trim, mismatch runs | at most 150 nA | 61.132 nA | typical sample 8 | extracted but clock_gen, ctrl_amp | met |
-| Gain error before trim (reported) | none | 0.61972 % | typical | extracted but clock_gen, ctrl_amp | reported |
-| Input-referred offset before trim (reported) | none | 32.373 nA | typical | extracted but clock_gen, ctrl_amp | reported |
-| Gain at the corner's supply and temperature against 1.8 V, 27 C, trimmed (reported) | none | -0.32843 to 0 % | slow_cold, fast_hot | extracted but clock_gen, ctrl_amp | reported |
+| Gain from 5 and 20 uA, default codes, within reach of the gain trim | 32 to 48 mV/uA | 45.448 mV/uA | slow_cold | extracted but clock_gen, ctrl_amp | met |
+| Largest TIA output swing from mid-rail over one reference period at 30 uA | at most 0.4 V | 0.35945 V | slow_cold | extracted but clock_gen, ctrl_amp | met |
+| Gain error against 40 mV/uA after trim, 1.8 V, 27 C | at most 1 % | 0.61932 % | typical | extracted but clock_gen, ctrl_amp | met |
+| Gain error after trim, mismatch runs | at most 1 % | 0.63136 % | typical sample 5 | extracted but clock_gen, ctrl_amp | met |
+| Deviation from the best straight line, 5 to 30 uA, share of span | at most 1 % | 0.12913 % | fast_hot | extracted but clock_gen, ctrl_amp | met |
+| Input-referred offset after trim | at most 150 nA | 56.893 nA | fast_hot | extracted but clock_gen, ctrl_amp | met |
+| Input-referred offset after trim, mismatch runs | at most 150 nA | 61.134 nA | typical sample 8 | extracted but clock_gen, ctrl_amp | met |
+| Gain error before trim (reported) | none | 0.61932 % | typical | extracted but clock_gen, ctrl_amp | reported |
+| Input-referred offset before trim (reported) | none | 32.386 nA | typical | extracted but clock_gen, ctrl_amp | reported |
+| Gain at the corner's supply and temperature against 1.8 V, 27 C, trimmed (reported) | none | -0.32854 to 0 % | slow_cold, fast_hot | extracted but clock_gen, ctrl_amp | reported |
 | Wake-up from a relaxed 40 nF cell to 0.5% of final at 30 uA | at most 1000 us | 690 us | slow_cold rs=500 | extracted but clock_gen, ctrl_amp, wake_reset | met |
 | Supply current in power-down, bench pins excluded | at most 100 nA | 1.4152 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
 | Active power, sensor current excluded | at most 2 mW | 0.66643 mW | typical | extracted but clock_gen, ctrl_amp | met |
 | Phase margin, potentiostat control loop | at least 55 deg | 61.8 deg | fast_hot cdl=40 nF rs=500 | extracted but ctrl_amp | met |
 | Phase margin, regulated-cascode loop | at least 55 deg | 79.87 deg | fast_hot cdl=10 nF rs=500 | extracted but ctrl_amp | met |
-| Phase margin, TIA loop | at least 55 deg | 64.86 deg | fast_hot cdl=10 nF rs=2000 | extracted but ctrl_amp | met |
-| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 68.11 deg | fast_hot | extracted | met |
+| Phase margin, TIA loop | at least 55 deg | 66.08 deg | fast_hot cdl=10 nF rs=2000 | extracted but ctrl_amp | met |
+| Phase margin, the TIA's unity-gain output buffer | at least 55 deg | 74.47 deg | fast_hot | extracted | met |
 | Phase margin, integrator op-amp loop | at least 55 deg | 61.74 deg | fast_hot | extracted | met |
 | Input-referred noise over the integrator's noise bandwidth (.noise estimate) | at most 3 nA | 7.806 nA | typical | extracted but clock_gen, ctrl_amp | missed (stretch) |
-| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.23877 % | fast_hot | model against transistors | met |
+| Model against transistors at 5, 15 and 30 uA, share of span | at most 0.5 % | 0.23876 % | fast_hot | model against transistors | met |
 | Seeds within 0.5% gain error after trim (model) | at least 95 % | 78 % | typical | model | missed (stretch) |
 | Self-checking logic bench around the model: failures | at most 0 | 0 | once | sequencer RTL in Icarus, channel model | met |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 | once | sequencer RTL | met |
@@ -79,12 +80,13 @@ the specification's or, for VMID and VWE, none in it.
 | REF pin's mean current in power-down, over whole periods | at most 10 nA | 0.17297 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
 | VMID pin's mean current in power-down, magnitude (design review, case 39) | at most 10 nA | 0.3376 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
 | VWE pin's mean current in power-down, magnitude (design review, case 39) | at most 10 nA | 0.0073172 nA | fast_hot | extracted but clock_gen, ctrl_amp, wake_reset | met |
+| Phase margin, the TIA's output buffer with the TIA loop closed, both REF phases, 5 and 30 uA (design review, case 45) | at least 55 deg | 62.34 deg | fast_hot | extracted but ctrl_amp | met |
 
 The wakeup bench wakes the macro twice, from a discharged VDDL and again after EN has been low for
 10 us. VDDL is at most 59.7 mV as EN first rises, which the bench requires to be below 0.1 V,
 and still at least 1.561 V after the 10 us low. HOLD falls 301 us after EN rises and READY
-rises at 751.1 us at most, 8.9% after the slowest settling; VOUT is at most 0.2239% from
-final at READY, and the TIA swings at most 0.3626 V from mid-rail after the hold. The trim
+rises at 751.1 us at most, 8.9% after the slowest settling; VOUT is at most 0.2246% from
+final at READY, and the TIA swings at most 0.3615 V from mid-rail after the hold. The trim
 that the wakeup bench runs first uses the specification's default cell and is run once for both
 ends of rs at a corner. The powerdown bench splits its current by block: wake_reset draws
 0.015 nA of it at fast_hot, and the full split is in the datasheet. In power-down the
@@ -99,7 +101,7 @@ Each drawn block has a configuration of its own (signoff/BLOCK.toml), with zero 
 KLayout deck and Magic's full rules, an LVS match, and its row on the extracted netlist at every
 corner, from the same run. The schematic's figure beside it is the worst of `signoff sim` of the
 same bench with `--schematic` at each corner, on commit 98d0729 (bias, we_buffer and commutator on
-45ba803, the multiplier with its lead capacitor on 2eaf3d3; their netlists are those of the run);
+45ba803, the multiplier with its lead capacitor on 2eaf3d3, tia_amp on 40f8fb2; their netlists are those of the run);
 the area is the drawn bounding box.
 
 | Block | Row | Limit | Extracted | Schematic | Where | Area |
@@ -107,7 +109,7 @@ the area is the drawn bounding box.
 | bias | start-up after EN, every line and VDDL within 1% | at most 20 us | 0.18152 us | 0.12228 us | slow_cold | 23,950 um2 |
 | we_buffer | WE held at VWE, 5 and 30 uA | at most 5 mV | 1.9531 mV | 2.0922 mV | slow_cold | 15,341 um2 |
 | commutator | D from VMID over two periods at 30 uA | at most 100 mV | 34.889 mV | 33.148 mV | slow_cold | 645 um2 |
-| tia_amp | TIA loop margin with kit resistors and Cf, 5 and 30 uA | at least 55 deg | 65.99 deg | 67.15 deg | fast_hot | 3,855 um2 |
+| tia_amp | TIA loop margin with kit resistors and Cf, 5 and 30 uA | at least 55 deg | 67.21 deg | 68.31 deg | fast_hot | 3,855 um2 |
 | gain_ladder | largest step between adjacent codes | at most 1.6 % | 1.5387 % | 1.5387 % | slow_cold | 18,340 um2 |
 | multiplier | mean current at P over whole periods, TAP at VMID, M and MB from clock_gen, P at 0.5 V | at most 2 nA | 0.78154 nA | 0.601 nA | slow_cold | 19,928 um2 |
 | integrator | op-amp loop closed by R3, Ra, C2 and Rz | at least 55 deg | 62.07 deg | 64.14 deg | fast_hot | 94,250 um2 |
@@ -133,7 +135,7 @@ cascodes, and the mirror's halves swap diode and output roles on the same edges,
 the mirror's offset and flicker leave at 100 kHz. The loads are then short (8/0.15 um, 16 units)
 with 25 mV of degeneration. The multiplier, the integrator and the offset DAC are now drawn, so the
 signal path is extracted from WE to VOUT. The left column is the CI run in a clean clone on d8a81c2,
-with the back end from schematics; the right one is the CI run in a clean clone on commit f5af4ee,
+with the back end from schematics; the right one is the CI run in a clean clone on commit dbf0c8e,
 2026-12-25, unless another run is named.
 
 | Figure | Back end from schematics | Back end drawn |
@@ -141,13 +143,13 @@ with the back end from schematics; the right one is the CI run in a clean clone 
 | Input-referred noise, .noise estimate at typical | 7.877 nA | 7.806 nA, against the goal of at most 10 nA |
 | Multiplier area | 11,556 um2, device footprints x 2.13 | 19,928 um2 drawn, against at most 20,000 um2 |
 | Macro area, drawn blocks and estimates | 0.306 mm2 | 0.251 mm2 |
-| Gain at default codes over the corners | 34.522 to 45.158 mV/uA | 34.605 to 45.45 mV/uA |
+| Gain at default codes over the corners | 34.522 to 45.158 mV/uA | 34.605 to 45.448 mV/uA |
 | Gain at default codes over the crossings | 33.852 to 43.01 mV/uA (make crossings-run on 591ec59) | 33.967 to 43.261 mV/uA (make crossings-run in the same clone, which ended SIGNOFF PASS) |
-| TIA swing at 30 uA: corners, crossings, after the hold | 0.37723, 0.39363 and 0.3798 V | 0.36054, 0.37476 and 0.3626 V, against the 0.38 V kept 5% inside the limit |
-| Offset after trim: corners, mismatch samples | 42.372 and 64.038 nA | 56.892 and 61.132 nA |
+| TIA swing at 30 uA: corners, crossings, after the hold | 0.37723, 0.39363 and 0.3798 V | 0.35945, 0.3748 and 0.3615 V, against the 0.38 V kept 5% inside the limit |
+| Offset after trim: corners, mismatch samples | 42.372 and 64.038 nA | 56.893 and 61.134 nA |
 | Trimmed gain codes, typical, slow_cold, fast_hot | 12, 3 and 24 | 12, 3 and 24 |
 | Loads' lag tau_l, typical, slow_cold, fast_hot | 4.61, 4.18 and 5.37 ns | 1.88, 0.07 and 3.67 ns, against the plan's at most 5 ns |
-| The model's eta, same corners | 0.94762, 0.93307 and 0.95816 | 0.95094, 0.93715 and 0.96047 |
+| The model's eta, same corners | 0.94762, 0.93307 and 0.95816 | 0.95093, 0.93714 and 0.96047 |
 | Active power at typical | 0.66677 mW | 0.66643 mW |
 | Multiplier offset at P over 40 mismatch seeds, typical, schematic block (make multiplier-offset on 543b550) | 1.08 nA sigma against its 2 nA budget (25 nA at the input) | not rerun; the drawn block's systematic offset at P is in the block table |
 | Ripple that the chopped offset adds at VOUT (same run) | 10.25 mV peak to peak a sigma, against the plan's under 2 mV | not rerun |
@@ -156,7 +158,7 @@ The string's units are 5.1% shorter in resistance and R3, Ra and the Vp divider'
 longer than in the left column, so the gain holds and the TIA swings 5% less (Design failures,
 section Channel). The offset after trim is set by the offset DAC's step, 105 nA at the input, so
 it lies within about half a step of zero at the trim's 1.8 V and 27 C and then drifts with the
-corner: fast_hot keeps OFFS = 16 and drifts to 56.892 nA, where the left column's run
+corner: fast_hot keeps OFFS = 16 and drifts to 56.893 nA, where the left column's run
 took OFFS = 17.
 
 The noise budget by contributor, from the noise bench's log, with each part placed where the
@@ -224,28 +226,33 @@ signoff/pending, which the test command prints.
 
 ## CI time
 
-The CI run in a clean clone on commit f5af4ee, 2026-12-25, took 29 minutes of wall time and 149.4
+The CI run in a clean clone on commit dbf0c8e, 2026-12-25, took 49 minutes of wall time and 257.4
 CPU-minutes (user and system time of everything that `.ci/run` started, which it prints last) on an
-8-core machine of this kind, against the 150 CPU-minutes allowed; a 2-core machine, not tried, would
-need about 77 minutes of CI's 120. The CI run on dea9ec1, the same benches before the multiplier's
-lead capacitor, took 123.4 CPU-minutes and 22 minutes, with every bench about a fifth faster: the
-machine's speed varies that much, so the budget's margin is thin. Each bench's minutes are the sum
-of its runs' wall times, taken from the run folders with every core busy; ngspice runs one thread,
-so a run's wall time is about its CPU time, except where a wakeup run waits for the other run's
-trim. Every time-out is at least three times the longest run.
+8-core machine of this kind: over the 150 CPU-minutes allowed, and over the specification's aim of
+30 minutes, so it stands in signoff/pending as ci_time. The CI run on f5af4ee took 149.4 CPU-minutes
+and 29 minutes on the same benches less one loop bench, and the rows' worst figures in the two runs,
+but for the TIA's loops, differ by under 0.5%; the machine of the later run took 1.4 to 2 times as
+long over each bench (trim_yield 13.51 minutes against 8.32). A 2-core machine at this speed, not
+tried, would need at least 129 minutes, over CI's 120. The wakeup and transfer benches take 70% of
+the time and are the first to cut. Each bench's minutes are the sum of its runs' wall times, taken
+from the run folders with every core busy; ngspice runs one thread, so a run's wall time is about
+its CPU time, except where a wakeup run waits for the other run's trim. Every time-out is at least
+three times the longest run of this run.
 
 | Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
-| concorr | wakeup | 6 | 63.5 | 11.48 | 60 |
-| concorr | transfer | 11 | 39.9 | 5.27 | 40 |
-| concorr | model | 3 | 11.6 | 4.06 | 30 |
-| concorr | trim_yield | 1 | 8.3 | 8.32 | 40 |
-| concorr | function | 3 | 8.3 | 2.86 | 15 |
-| concorr | powerdown | 3 | 3.7 | 1.28 | 10 |
-| concorr | five loop benches | 42 | 2.2 | 0.12 | 5 |
-| concorr | noise | 1 | 0.6 | 0.58 | 5 |
-| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.01 | 0.01 | 1 |
-| eight drawn blocks | their row benches | 24 | 2.8 | 0.56 | 5 and 10 |
+| concorr | wakeup | 6 | 99.9 | 18.27 | 75 |
+| concorr | transfer | 11 | 79.9 | 10.57 | 40 |
+| concorr | model | 3 | 19.5 | 7.00 | 30 |
+| concorr | function | 3 | 13.8 | 4.88 | 20 |
+| concorr | trim_yield | 1 | 13.5 | 13.51 | 50 |
+| concorr | powerdown | 3 | 7.3 | 2.51 | 10 |
+| concorr | six loop benches | 45 | 4.3 | 0.31 | 5 |
+| concorr | noise | 1 | 0.8 | 0.84 | 5 |
+| concorr | logic_bench, logic_reset, logic_flow | 3 | 0.03 | 0.03 | 1 |
+| eight drawn blocks | their row benches | 24 | 4.2 | 0.87 | 5 and 10 |
+
+The three planted faults of concorr took 304 seconds of wall time after these benches.
 
 The drawn blocks are simulated from Magic's extraction with each device's parallel fingers merged
 into one device with m and mult equal to the finger count, so the mismatch draw is scaled to the
