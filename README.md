@@ -229,24 +229,27 @@ signoff/pending, which the test command prints.
 The CI run in a clean clone on commit dbf0c8e, 2026-12-25, took 49 minutes of wall time and 257.4
 CPU-minutes (user and system time of everything that `.ci/run` started, which it prints last) on an
 8-core machine of this kind: over the 150 CPU-minutes allowed, and over the specification's aim of
-30 minutes, so it stands in signoff/pending as ci_time. The CI run on f5af4ee took 149.4 CPU-minutes
-and 29 minutes on the same benches less one loop bench, and the rows' worst figures in the two runs,
-but for the TIA's loops, differ by under 0.5%; the machine of the later run took 1.4 to 2 times as
-long over each bench (trim_yield 13.51 minutes against 8.32). A 2-core machine at this speed, not
-tried, would need at least 129 minutes, over CI's 120. The wakeup and transfer benches take 70% of
-the time and are the first to cut. Each bench's minutes are the sum of its runs' wall times, taken
-from the run folders with every core busy; ngspice runs one thread, so a run's wall time is about
-its CPU time, except where a wakeup run waits for the other run's trim. Every time-out is at least
-three times the longest run of this run.
+30 minutes, so it stands in signoff/pending as ci_time. The table below is that run's. The CI run on
+f5af4ee took 149.4 CPU-minutes and 29 minutes on the same benches less one loop bench; the rows'
+worst figures in the runs on f5af4ee and dbf0c8e, but for the TIA's loops, differ by under 0.5%,
+while the later machine took 1.4 to 2 times as long over each bench (trim_yield 13.51 minutes
+against 8.32). The CI run in a clean clone on 2ba3b46, with the lock compared, ended SIGNOFF PASS
+for every configuration in 297.9 CPU-minutes and 56 minutes, its longest runs 21.5 minutes of wakeup
+and 12.76 of transfer. A 2-core machine at this speed, not tried, would need at least 129 minutes,
+over CI's 120. The wakeup and transfer benches take 70% of the time and are the first to cut. Each
+bench's minutes are the sum of its runs' wall times, taken from the run folders with every core
+busy; ngspice runs one thread, so a run's wall time is about its CPU time, except where a wakeup run
+waits for the other run's trim. Every time-out is at least three times the longest run of either CI
+run.
 
 | Configuration | Bench | Runs | Minutes | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|---|
 | concorr | wakeup | 6 | 99.9 | 18.27 | 75 |
-| concorr | transfer | 11 | 79.9 | 10.57 | 40 |
+| concorr | transfer | 11 | 79.9 | 10.57 | 50 |
 | concorr | model | 3 | 19.5 | 7.00 | 30 |
 | concorr | function | 3 | 13.8 | 4.88 | 20 |
 | concorr | trim_yield | 1 | 13.5 | 13.51 | 50 |
-| concorr | powerdown | 3 | 7.3 | 2.51 | 10 |
+| concorr | powerdown | 3 | 7.3 | 2.51 | 15 |
 | concorr | six loop benches | 45 | 4.3 | 0.31 | 5 |
 | concorr | noise | 1 | 0.8 | 0.84 | 5 |
 | concorr | logic_bench, logic_reset, logic_flow | 3 | 0.03 | 0.03 | 1 |
